@@ -10,9 +10,9 @@ CORNER ?= tt
 
 include logic.mk
 
-.PHONY: all netlists logic sim mismatch test unit check clean
+.PHONY: all netlists logic layout plots sim mismatch test unit check clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -21,6 +21,17 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem $${HOME:-/tmp}/.xschem
 	xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
+
+layout: build/layout/cell_array.gds
+
+build/layout/cell_array.gds: layout/cell_array.tcl layout/draw.sh
+	sh layout/draw.sh
+
+# committed plot of the drawn array
+plots: doc/cell_array_layout.png
+
+doc/cell_array_layout.png: build/layout/cell_array.gds layout/plot_layout.py
+	$${PYTHON_EXE:-python3} layout/plot_layout.py $< $@ 1000
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0

@@ -183,7 +183,7 @@ xbias iref pd vdda vddd 0 vbias vlow vtail bias_mirror
 xarray gp[63] gp[62] gp[61] gp[60] gp[59] gp[58] gp[57] gp[56] gp[55] gp[54] gp[53] gp[52] gp[51] gp[50] gp[49] gp[48] gp[47] gp[46] gp[45] gp[44] gp[43] gp[42] gp[41] gp[40] gp[39] gp[38] gp[37] gp[36] gp[35] gp[34] gp[33] gp[32] gp[31] gp[30] gp[29] gp[28] gp[27] gp[26] gp[25] gp[24] gp[23] gp[22] gp[21] gp[20] gp[19] gp[18] gp[17] gp[16] gp[15] gp[14] gp[13] gp[12] gp[11] gp[10] gp[9] gp[8] gp[7] gp[6] gp[5] gp[4] gp[3] gp[2] gp[1] gp[0]
 + gn[63] gn[62] gn[61] gn[60] gn[59] gn[58] gn[57] gn[56] gn[55] gn[54] gn[53] gn[52] gn[51] gn[50] gn[49] gn[48] gn[47] gn[46] gn[45] gn[44] gn[43] gn[42] gn[41] gn[40] gn[39] gn[38] gn[37] gn[36] gn[35] gn[34] gn[33] gn[32] gn[31] gn[30] gn[29] gn[28] gn[27] gn[26] gn[25] gn[24] gn[23] gn[22] gn[21] gn[20] gn[19] gn[18] gn[17] gn[16] gn[15] gn[14] gn[13] gn[12] gn[11] gn[10] gn[9] gn[8] gn[7] gn[6] gn[5] gn[4] gn[3] gn[2] gn[1] gn[0]
 + outp outn vbias 0 cell_array
-xtermination outp outn vdda termination
+xtermination outp outn vdda 0 termination
 
 * modulator driver model
 rload_p vdda outp 50

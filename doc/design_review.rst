@@ -97,3 +97,43 @@ row says otherwise.
      - serious
      - The flow constrains code at the pins against clk_out at its pin: valid from 0.35 ns after a clk_out rising edge until 0.05 ns after the next, with clk_out joined to the ck0 tree.
      - flow (setup and hold slack). Met: the code pins have +0.10 ns of setup slack at slow, and their hold is inside the flow's +0.098 ns worst hold slack.
+   * - 17
+     - The divider did not start after power-down: both outputs of each latch sat at 0 V, so the release started it from its balanced point, and the output still held the balanced zero 24 ns after the second release. The tone and phases benches had hidden it with ``.ic``.
+     - serious
+     - Each latch load has its own header, one opening in power-down above the forced output and one always on, so each latch rests with one output low and one high and no static path. The latch clock devices take vtail directly (a switch from vtail floated at slow), and vtail holds 0.15 pF instead of 0.94 pF. No bench starts the divider with ``.ic``: tone, power, phases, wake and sleep_wake all start from power-down.
+     - sleep_wake and wake at every corner, printing phase_start_ns (see the README for the figures). The divider starts within about 1 ns at typical and fast but needs about 4 ns at slow, recorded in doc/failures.md.
+   * - 18
+     - The wake bench was out of CI for its run time.
+     - serious
+     - Two benches, ``wake`` and ``sleep_wake``, run side by side, each with its ``minutes`` from its run time at slow, and each runs 32 ns past its release.
+     - CI.
+   * - 19
+     - Full scale moved -15 % at slow and +14 % at fast against 400 mV.
+     - serious
+     - See the bias mirror notes in doc/design.md; the static bench prints the DAC's full scale at every corner against the project's row of 400 mV within 10 %.
+     - static (dac_full_scale_mv) and tone (full_scale_mv) at every corner.
+   * - 20
+     - Phase mismatch was 9.2 ps worst of 20 samples, with no split between divider and buffers.
+     - serious
+     - The phases bench prints the spacing error at the divider outputs and the buffers' delay step beside the error at the sub-DAC clock inputs. Two sizing attempts followed (doc/failures.md).
+     - phases, 20 samples: worst 5.003 ps, still over 5 ps by 0.003 ps; listed in signoff/pending with its best figure.
+   * - 21
+     - The planted clock-buffer fault crashed the phases run at slow.
+     - minor
+     - The fault is now a phase-1 buffer copy whose final PMOS has 8 fingers instead of 16.
+     - the fault: 12.6, 18.7 and 9.2 ps at typical, slow and fast, all over the 5 ps of the phase row.
+   * - 22
+     - The termination's rsil bodies were tied to vdda.
+     - minor
+     - The termination has a vss port and its bodies are on it.
+     - tone; the static bench gives the same full scale with the new port.
+   * - 23
+     - The driver bench named the kit by an absolute path and ran outside the configuration.
+     - minor
+     - The ``driver`` bench is in the configuration and prints the gate levels, the low level above the cells' common source and the gate crossing at every corner, with project rows for the off switch (1 % of the cell current) and for a crossing in the upper half of the swing.
+     - driver at every corner.
+   * - 24
+     - The tone bench searched the output delay only to 495 ps, against 440 ps found at slow.
+     - minor
+     - The search reaches 745 ps, a whole slot past the slowest case; a shift of one slot leaves 98 % of the tone's variance in the fit and two slots reverse its sign, so a misaligned record fails rather than passes.
+     - tone at every corner; tests/test_tone_measure.py with delays of 600 to 745 ps.

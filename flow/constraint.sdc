@@ -15,8 +15,19 @@ set_clock_latency -source 0.06 $phases
 # Phase spacing error (5 ps) and the clock buffers' jitter
 set_clock_uncertainty 0.01 $phases
 
-# Forwarded clock
-create_generated_clock -name clk_out -source [get_ports ck0] -divide_by 1 [get_ports clk_out]
+# Forwarded clock, through the AND of the clock gate. Its source path must be combinational, or
+# OpenSTA takes the longer path through the gate latch.
+create_generated_clock -name clk_out -source [get_ports ck0] -divide_by 1 -combinational [get_ports clk_out]
+
+# Clock gate
+# The gate feeds no register, so OpenSTA infers no clock-gating check on its AND, and data checks
+# take its place: the latch output must settle after ck0 falls and before it rises at the AND, with
+# 50 ps to spare on each side. Data checks are zero-cycle checks, so the multicycles move the setup
+# check to the next rising edge and the hold check to the falling edge that opens the latch.
+set_data_check -rise_from [get_pins clock_gate/A] -to [get_pins clock_gate/B] -setup 0.05
+set_data_check -fall_from [get_pins clock_gate/A] -to [get_pins clock_gate/B] -hold 0.05
+set_multicycle_path 1 -setup -through [get_pins clock_gate/B]
+set_multicycle_path -1 -hold -through [get_pins clock_gate/B]
 
 # Derates
 set_timing_derate -early -cell_delay -net_delay 0.95
@@ -26,6 +37,8 @@ set_timing_derate -late -cell_delay -net_delay 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {ck0 ck1 ck2 ck3}]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {code[*] rst_n pd}]
 set_load 0.020 [get_ports clk_out]
+# clock_run drives the sg13g2_inv_2 that makes the analog power-down, across about 50 um of route.
+set_load 0.012 [get_ports clock_run]
 # Each switch output drives the input of one sg13g2_buf_1 (2.3 fF) across about 50 um of route.
 set_load 0.010 [get_ports {sw[*]}]
 
@@ -51,6 +64,11 @@ for {set lane 0} {$lane < 4} {incr lane} {
 # Reset and power-down
 # Both are asynchronous, and each domain retimes their release through its own two-flop
 # synchroniser, so removal is not checked. The max delay still bounds the path to all eight
-# synchroniser flip-flops to one period.
+# synchroniser flip-flops and the gate latch to one period.
 set_false_path -hold -from [get_ports {rst_n pd}]
 set_max_delay 1.0 -ignore_clock_latency -from [get_ports {rst_n pd}]
+
+# clock_run is an asynchronous control of the analog. It can fall only once the gate has closed,
+# by logic rather than by timing, and the analog takes nanoseconds to stop or to wake, so neither
+# edge is timed.
+set_false_path -to [get_ports clock_run]

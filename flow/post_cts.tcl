@@ -1,32 +1,18 @@
-# clk_out leaves through the lightest leaf of the ck0 tree, so that it has about the insertion
-# delay of the registers that capture code.
+# The clk_out gate drives the port itself and takes its clock from the leaf that clocks its latch, so
+# that both see one edge. With a port buffer after the AND, clk_out left about 0.3 ns after the
+# registers that capture code, too late for the code contract at the slow corner.
 set block [ord::get_db_block]
-set leaf ""
-set leaf_loads 0
-foreach net [$block getNets] {
-    if {![string match clknet_*_ck0 [$net getName]] || [llength [$net getBTerms]] > 0} {
-        continue
-    }
-    set loads 0
-    set drives_buffers 0
-    foreach iterm [$net getITerms] {
-        if {[$iterm isInputSignal]} {
-            incr loads
-            if {[string match clkbuf_* [[$iterm getInst] getName]]} {
-                set drives_buffers 1
-            }
-        }
-    }
-    if {!$drives_buffers && ($leaf eq "" || $loads < $leaf_loads)} {
-        set leaf $net
-        set leaf_loads $loads
-    }
+set port_driver [[[$block findBTerm clk_out] getNet] getFirstOutput]
+if {[$port_driver getInst] ne $::clock_gate} {
+    remove_buffers [[$port_driver getInst] getName]
 }
-if {$leaf eq ""} {
-    error "no leaf net in the ck0 tree"
+
+set leaf [[[$block findInst gate_latch] findITerm GATE_N] getNet]
+if {![string match clknet_*_ck0 [$leaf getName]]} {
+    error "the gate latch is on [$leaf getName], not on a leaf of the ck0 tree"
 }
-puts "clk_out buffer [$::clock_out_buffer getName] joins [$leaf getName] ($leaf_loads loads)"
-[$::clock_out_buffer findITerm A] connect $leaf
+puts "clk_out gate [$::clock_gate getName] joins [$leaf getName]"
+[$::clock_gate findITerm A] connect $leaf
 
 # Repair after the tree, with clk_out timed again
 estimate_parasitics -placement

@@ -1,13 +1,8 @@
-# The resizer's port buffer on clk_out sits on the ck0 net, and the tree builder skips a clock net
-# that already carries such a buffer. Its input is left open while the tree is built and is joined
-# to a leaf of the ck0 tree afterwards (post_cts.tcl).
-set ::clock_out_buffer ""
-foreach iterm [[[[ord::get_db_block] findBTerm clk_out] getNet] getITerms] {
-    if {[$iterm isOutputSignal]} {
-        set ::clock_out_buffer [$iterm getInst]
-    }
+# The tree builder takes the clock input of the clk_out gate for a sink with an insertion delay of
+# its own and drives it ahead of the registers. It is left open while the tree is built and is
+# joined to a leaf of the ck0 tree afterwards (post_cts.tcl).
+set ::clock_gate [[ord::get_db_block] findInst clock_gate]
+if {$::clock_gate eq "NULL"} {
+    error "no clock_gate instance"
 }
-if {$::clock_out_buffer eq ""} {
-    error "clk_out has no port buffer"
-}
-[$::clock_out_buffer findITerm A] disconnect
+[$::clock_gate findITerm A] disconnect

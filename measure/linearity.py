@@ -6,6 +6,8 @@ from .table import MeasurementError
 SUBDACS = 4
 CODES = np.arange(-8, 8)
 STEP_WINDOW = (0.7, 1.3)
+# Two sub-DACs of 16 cells overlap in every slot, so the DAC's 400 mV full scale is 32 sample steps.
+DAC_STEPS = 32
 
 
 def transfer_curves(subdac, code, vdiff):
@@ -49,3 +51,11 @@ def linearity(curves, nominal_step=STEP_VOLTS):
     full_scales = np.array([result[2] for result in results])
     mismatch = 100 * np.abs(full_scales / full_scales.mean() - 1).max()
     return inl, dnl, mismatch, full_scales
+
+
+def dac_full_scale(full_scales):
+    """The whole DAC's full scale: the sub-DACs' mean sample step (code -8 to +7 spans 15) times 32."""
+    full_scales = np.asarray(full_scales, dtype=float)
+    if full_scales.shape != (SUBDACS,) or not np.all(np.isfinite(full_scales)):
+        raise MeasurementError(f"need {SUBDACS} finite sub-DAC full scales, got {full_scales}")
+    return full_scales.mean() / (CODES.size - 1) * DAC_STEPS

@@ -5,10 +5,29 @@ from .table import MeasurementError
 
 SPACING = 250e-12
 
+# divider outputs as the phases they time: phase 0 is I, phase 1 is Q, phase 2 the inverse of I, phase 3 of Q
+DIVIDER_PHASES = [("i_p", "i_n"), ("q_p", "q_n"), ("i_n", "i_p"), ("q_n", "q_p")]
+
 
 def rising_edges(time, clocks, vdd):
     """Rising 50% crossings of each phase."""
     return [crossings(time, value, vdd / 2, rising=True) for value in clocks]
+
+
+def differential_edges(time, pairs):
+    """Rising zero crossings of each difference p - n."""
+    return [crossings(time, np.asarray(p, dtype=float) - np.asarray(n, dtype=float), 0.0, rising=True) for p, n in pairs]
+
+
+def settled(edges, settle, cycles):
+    if len(edges) != 4:
+        raise MeasurementError(f"expected four phases, got {len(edges)}")
+    kept = [np.sort(np.asarray(phase, dtype=float)) for phase in edges]
+    kept = [phase[phase >= settle] for phase in kept]
+    for index, phase in enumerate(kept):
+        if phase.size < cycles + 1:
+            raise MeasurementError(f"phase {index} has {phase.size} rising edges after {settle * 1e9:g} ns")
+    return kept
 
 
 def spacing_errors(edges, settle, spacing=SPACING, cycles=2):
@@ -17,13 +36,7 @@ def spacing_errors(edges, settle, spacing=SPACING, cycles=2):
     Each edge is paired with the following edge of the next phase, never with the next edge in time, so a phase
     that rises in the wrong slot shows up as a spacing error instead of being reordered away.
     """
-    if len(edges) != 4:
-        raise MeasurementError(f"expected four phases, got {len(edges)}")
-    kept = [np.sort(np.asarray(phase, dtype=float)) for phase in edges]
-    kept = [phase[phase >= settle] for phase in kept]
-    for index, phase in enumerate(kept):
-        if phase.size < cycles + 1:
-            raise MeasurementError(f"phase {index} has {phase.size} rising edges after {settle * 1e9:g} ns")
+    kept = settled(edges, settle, cycles)
     errors = []
     for index, phase in enumerate(kept):
         following = kept[(index + 1) % 4]
@@ -39,3 +52,31 @@ def spacing_errors(edges, settle, spacing=SPACING, cycles=2):
 def worst_spacing_error(edges, settle, spacing=SPACING):
     errors = spacing_errors(edges, settle, spacing)
     return float(np.max(np.abs(errors)))
+
+
+def buffer_delays(inputs, outputs, settle, spacing=SPACING, cycles=2):
+    """Mean delay of each phase's output edges after the latest input edge of that phase.
+
+    Every input edge between two output edges must give one output edge, and a delay of a period or more fails,
+    so a buffer that drops or adds an edge fails instead of giving a delay.
+    """
+    if len(inputs) != 4:
+        raise MeasurementError(f"expected four input phases, got {len(inputs)}")
+    kept = settled(outputs, settle, cycles)
+    delays = []
+    for index, (rises, edges) in enumerate(zip(inputs, kept)):
+        rises = np.sort(np.asarray(rises, dtype=float))
+        latest = np.searchsorted(rises, edges) - 1
+        if latest[0] < 0 or np.any(np.diff(latest) != 1):
+            raise MeasurementError(f"phase {index}: output edges do not follow the input edges one to one")
+        found = edges - rises[latest]
+        if np.any(found >= 4 * spacing):
+            raise MeasurementError(f"phase {index}: an output edge comes a period or more after its input edge")
+        delays.append(float(np.mean(found)))
+    return np.array(delays)
+
+
+def worst_delay_step(delays):
+    """Largest difference of the delays of adjacent phases (phase 3 to phase 0 included)."""
+    delays = np.asarray(delays, dtype=float)
+    return float(np.max(np.abs(np.roll(delays, -1) - delays)))

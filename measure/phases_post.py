@@ -1,19 +1,25 @@
 import os
 
-from .phases import rising_edges, worst_spacing_error
+from .phases import DIVIDER_PHASES, buffer_delays, differential_edges, rising_edges, worst_delay_step, worst_spacing_error
 from .table import emit, read_table, run_folder, run_post
 
-# the divider's coupling settles to about 0.1 ps within 5 ns of the start
-SETTLE = 5e-9
+# Power-down is released at 0.5 ns. The divider divides within about a nanosecond, and the duty cycle its
+# coupling passes on settles to about 0.3 ps of spacing by 6 ns at slow.
+SETTLE = 6e-9
+CLOCKS = ["ck0", "ck1", "ck2", "ck3"]
+DIVIDER = ["i_p", "i_n", "q_p", "q_n"]
 
 
 def main():
     folder = run_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    clocks = ["ck0", "ck1", "ck2", "ck3"]
-    table = read_table(folder / "phases.txt", ["time"] + clocks)
-    edges = rising_edges(table["time"], [table[name] for name in clocks], vdd)
-    emit("spacing_error_ps", worst_spacing_error(edges, SETTLE) * 1e12)
+    table = read_table(folder / "phases.txt", ["time"] + DIVIDER + CLOCKS)
+    time = table["time"]
+    divider = differential_edges(time, [(table[p], table[n]) for p, n in DIVIDER_PHASES])
+    clocks = rising_edges(time, [table[name] for name in CLOCKS], vdd)
+    emit("spacing_error_ps", worst_spacing_error(clocks, SETTLE) * 1e12)
+    emit("divider_spacing_error_ps", worst_spacing_error(divider, SETTLE) * 1e12)
+    emit("buffer_spacing_error_ps", worst_delay_step(buffer_delays(divider, clocks, SETTLE)) * 1e12)
 
 
 if __name__ == "__main__":

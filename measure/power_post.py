@@ -4,15 +4,16 @@ from .power import power_figures
 from .table import MeasurementError, emit, read_table, run_folder, run_post
 from .tone_post import LATENCY_CYCLES
 
-# reset release, two synchroniser cycles and the pipeline
-SETTLE = 7.5e-9
+# Release from power-down at 0.3 ns, the divider's start, the clock gate's two synchroniser cycles and
+# the pipeline put the slot after sample 0 near 9.65 ns at typical.
+SETTLE = 9.75e-9
 
 
 def main():
     folder = run_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    table = read_table(folder / "power.txt", ["time", "vdiff", "ck0", "isupply"])
-    errors, power = power_figures(table["time"], table["vdiff"], table["ck0"], vdd * table["isupply"],
+    table = read_table(folder / "power.txt", ["time", "vdiff", "clk_out", "isupply"])
+    errors, power = power_figures(table["time"], table["vdiff"], table["clk_out"], vdd * table["isupply"],
                                   vdd, LATENCY_CYCLES, SETTLE)
     emit("code_errors", errors)
     if errors:

@@ -1,5 +1,5 @@
 
-from .linearity import linearity, transfer_curves
+from .linearity import dac_full_scale, linearity, transfer_curves
 from .table import emit, read_table, run_folder, run_post
 
 
@@ -11,6 +11,7 @@ def main():
     emit("dnl_lsb", dnl)
     emit("fs_mismatch_pct", mismatch)
     emit("full_scale_mv", full_scales.mean() * 1e3)
+    emit("dac_full_scale_mv", dac_full_scale(full_scales) * 1e3)
 
 
 if __name__ == "__main__":

@@ -10,23 +10,27 @@ from .table import MeasurementError
 
 # The pipeline holds the balanced zero until about 7.5 ns after a reset released at 0.3 ns.
 SETTLE = 9e-9
-# Driver and switch put the middle of a slot about 300 ps after the phase edge at the clock buffer.
-DELAYS = np.arange(0, 496e-12, 5e-12)
+# Output delays from the phase edge at the clock buffer: 180 ps at fast, 245 ps at typical, 440 ps at slow.
+# The search reaches a whole slot past the slowest. The tone's codes decide the slot: one slot either way
+# leaves 98% of their variance in the fit, two slots 9% with the sign reversed. power.py sizes its record
+# from the last delay: its 13 ns run from 9.75 ns keeps the 8 slots it needs up to 745 ps.
+DELAYS = np.arange(0, 746e-12, 5e-12)
 CYCLE = 4 * SAMPLE_PERIOD
 
 
 def first_slot(time, clock, vdd, latency_cycles):
-    """Start of the slot that holds sample 0: the source launches it on the first phase-0 edge."""
+    """Start of the slot that holds sample 0: the source launches it on the first rising edge of clock."""
     edges = crossings(time, clock, vdd / 2, rising=True)
     if edges.size == 0:
-        raise MeasurementError("phase 0 never rises")
+        raise MeasurementError("the launch clock never rises")
     return edges[0] + latency_cycles * CYCLE
 
 
 def record_slots(time, value, clock, vdd, latency_cycles, settle, count):
     """Mid-slot levels, expected steps and start time of count slots from the first slot after settle."""
     slot0 = first_slot(time, clock, vdd, latency_cycles)
-    skip = max(0, math.ceil((settle - slot0) / SAMPLE_PERIOD - 1e-9))
+    # The first slot also holds the balanced zero that came before sample 0, so it never counts.
+    skip = max(1, math.ceil((settle - slot0) / SAMPLE_PERIOD - 1e-9))
     start = slot0 + skip * SAMPLE_PERIOD
     if count <= 0 or count > SAMPLES:
         raise MeasurementError(f"{count} slots do not fit one record")

@@ -6,8 +6,11 @@ from .table import MeasurementError
 
 SETTLED_WINDOW = 4e-9
 TOLERANCE_LSB = 0.5
+DRIFT_LSB = 0.2
 LEAKAGE_WINDOW = 100e-9
 SETTLED_TAIL_SLOTS = 8
+PHASE_TOLERANCE = 25e-12
+REGULAR_EDGES = 8
 
 
 def slot_points(phase_edges, start, stop, period=SAMPLE_PERIOD):
@@ -16,13 +19,21 @@ def slot_points(phase_edges, start, stop, period=SAMPLE_PERIOD):
     return points[(points > start) & (points < stop)]
 
 
-def final_level(time, value, points, power_down):
-    window = points[(points > power_down - SETTLED_WINDOW) & (points < power_down)]
+def final_level(time, value, points, stop):
+    """Mean level of the slots in the last SETTLED_WINDOW before stop.
+
+    The slots must agree within half an LSB, and their trend across the window must stay under
+    DRIFT_LSB, so that a slow tail cannot pass for the final level.
+    """
+    window = points[(points > stop - SETTLED_WINDOW) & (points < stop)]
     if window.size < SETTLED_WINDOW / SAMPLE_PERIOD - 2:
-        raise MeasurementError("no settled level before power-down")
+        raise MeasurementError("no settled level: too few slots in the window")
     levels = np.interp(window, time, value)
     if np.ptp(levels) > TOLERANCE_LSB * LSB_VOLTS:
-        raise MeasurementError("the output is not settled before power-down")
+        raise MeasurementError("the output is not settled in the window of its final level")
+    drift = np.polyfit(window, levels, 1)[0] * SETTLED_WINDOW
+    if abs(drift) > DRIFT_LSB * LSB_VOLTS:
+        raise MeasurementError(f"the output still drifts {drift * 1e3:.1f} mV in the window of its final level")
     return levels.mean()
 
 
@@ -33,34 +44,75 @@ def settle_time(time, value, points, release, stop, settled):
         raise MeasurementError("too few slots after release")
     off = np.abs(np.interp(after, time, value) - settled) > TOLERANCE_LSB * LSB_VOLTS
     if np.any(off[-SETTLED_TAIL_SLOTS:]):
-        raise MeasurementError("the output has not settled before the next change")
+        raise MeasurementError("the output has not settled before the end of the window")
     last = after[np.nonzero(off)[0][-1]] if np.any(off) else after[0]
     return last - release
 
 
-def wake_times(time, value, pd, phase_edges, vdd):
-    """Wake after the power-down that follows active operation, and after the power-down the run starts in.
+def wake_after_power_down(time, value, pd, phase_edges, vdd):
+    """Wake from the one power-down entered during the run, timed against the level held before it.
 
-    The level that both must reach is the one held over the last slots before that power-down. The
-    second figure is None when the run starts active.
+    Returns the wake time, the settled level and the release time.
     """
     time = np.asarray(time, dtype=float)
     enter = one_crossing(time, pd, vdd / 2, rising=True)
     releases = crossings(time, pd, vdd / 2, rising=False)
-    warm = releases[releases > enter]
-    cold = releases[releases < enter]
-    if warm.size != 1 or cold.size > 1:
-        raise MeasurementError(f"expected one release after power-down, found {warm.size}")
+    later = releases[releases > enter]
+    if later.size != 1:
+        raise MeasurementError(f"expected one release after power-down, found {later.size}")
     points = slot_points(phase_edges, time[0], time[-1])
     settled = final_level(time, value, points, enter)
-    warm_time = settle_time(time, value, points, warm[0], time[-1], settled)
-    cold_time = settle_time(time, value, points, cold[0], enter, settled) if cold.size else None
-    return warm_time, cold_time, settled
+    wake = settle_time(time, value, points, later[0], time[-1], settled)
+    return wake, settled, later[0]
 
 
-def wake_time(time, value, pd, phase_edges, vdd):
-    warm, _, settled = wake_times(time, value, pd, phase_edges, vdd)
-    return warm, settled
+def wake_after_sleep(time, value, pd, phase_edges, vdd):
+    """Wake of a run that starts in power-down, timed against the level held over the run's last slots.
+
+    Returns the wake time, the settled level and the release time.
+    """
+    time = np.asarray(time, dtype=float)
+    pd = np.asarray(pd, dtype=float)
+    if pd[0] < vdd / 2:
+        raise MeasurementError("the run does not start in power-down")
+    if crossings(time, pd, vdd / 2, rising=True).size:
+        raise MeasurementError("power-down is entered again after the release")
+    release = one_crossing(time, pd, vdd / 2, rising=False)
+    points = slot_points(phase_edges, time[0], time[-1])
+    settled = final_level(time, value, points, time[-1])
+    wake = settle_time(time, value, points, release, time[-1] - SETTLED_WINDOW, settled)
+    return wake, settled, release
+
+
+def phase_start(phase_edges, release, stop, period=SAMPLE_PERIOD, tolerance=PHASE_TOLERANCE):
+    """Seconds from release to the first rising phase edge after which the four phases rise in turn, a slot apart."""
+    times, phases = [], []
+    for phase, edges in enumerate(phase_edges):
+        edges = np.asarray(edges, dtype=float)
+        edges = edges[(edges > release) & (edges < stop)]
+        times.append(edges)
+        phases.append(np.full(edges.size, phase))
+    times, phases = np.concatenate(times), np.concatenate(phases)
+    order = np.argsort(times)
+    times, phases = times[order], phases[order]
+    if times.size < REGULAR_EDGES:
+        raise MeasurementError("the phases do not run after release")
+    regular = (phases[1:] == (phases[:-1] + 1) % len(phase_edges)) & (np.abs(np.diff(times) - period) <= tolerance)
+    irregular = np.nonzero(~regular)[0]
+    first = irregular[-1] + 1 if irregular.size else 0
+    if times.size - first < REGULAR_EDGES:
+        raise MeasurementError("the phases never run regularly after release")
+    return times[first] - release
+
+
+def shortest_pulse(time, value, vdd):
+    """Width of the shortest whole high or low pulse between crossings of vdd/2."""
+    rising = crossings(time, value, vdd / 2, rising=True)
+    falling = crossings(time, value, vdd / 2, rising=False)
+    edges = np.sort(np.concatenate([rising, falling]))
+    if edges.size < 3:
+        raise MeasurementError("fewer than two whole pulses")
+    return np.diff(edges).min()
 
 
 def mean_current(time, current, stop, window=LEAKAGE_WINDOW):

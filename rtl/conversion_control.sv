@@ -3,7 +3,8 @@
 // own phase, where the thermometer encoder takes two 1 ns cycles: one registers the row and column
 // terms, the next registers their AND-OR. Reset and power-down clear every register after the input
 // register to the balanced zero at once, and the release reaches each phase domain through its own
-// two-flop synchroniser.
+// two-flop synchroniser. clk_out is ck0 through a latch-based gate that opens and closes only while
+// ck0 is low, and clock_run keeps the analog clock path powered until that gate has closed.
 
 module conversion_control (
     input  logic        ck0,
@@ -14,7 +15,8 @@ module conversion_control (
     input  logic        pd,
     input  logic [15:0] code,
     output logic [63:0] sw,
-    output logic        clk_out
+    output logic        clk_out,
+    output logic        clock_run
 );
 
     localparam logic [15:0] BALANCED_ZERO = 16'h00ff;
@@ -165,7 +167,26 @@ module conversion_control (
         assign sw[16 * lane +: 16] = switches;
     end
 
-    // Phase 0 passes straight through, with no matching to the insertion delay of the register clocks.
-    assign clk_out = ck0;
+    // Clock gate
+    // If pd rises while the input clock is stopped with ck0 high, the gate stays open and clock_run
+    // high, so the analog stays powered until ck0 falls. Asserting rst_n closes the gate at once and
+    // may cut a clk_out pulse short.
+    logic gate_enable;
+    logic gate_open;
+    assign gate_enable = domain_reset_n[0];
+
+`ifdef SYNTHESIS
+    // Yosys infers no latch with an asynchronous clear, and the flow finds the AND by its name.
+    sg13g2_dllrq_1 gate_latch (.D(gate_enable), .GATE_N(ck0), .RESET_B(rst_n), .Q(gate_open));
+    sg13g2_and2_2  clock_gate (.A(ck0), .B(gate_open), .X(clk_out));
+`else
+    always_latch
+        if (!rst_n)    gate_open <= 1'b0;
+        else if (!ck0) gate_open <= gate_enable;
+    assign clk_out = ck0 & gate_open;
+`endif
+
+    // Active high, so that an output still low at power-up leaves the analog powered down
+    assign clock_run = ~pd | gate_open;
 
 endmodule

@@ -3,12 +3,12 @@
 .subckt avelane clk_p clk_n code[0] code[1] code[2] code[3] code[4] code[5] code[6] code[7] code[8] code[9] code[10] code[11] code[12] code[13] code[14] code[15] clk_out rst_n pd iref outp outn vdda vddd vss
 
 * bias and clocks
-xbias iref pd vdda vddd vss vbias vlow vtail bias_mirror
-xdivider clk_p clk_n vtail pd vddd vss i_p i_n q_p q_n quadrature_divider
-xclock0 i_p i_n pd vddd vss ck0 tap0 clock_buffer
-xclock1 q_p q_n pd vddd vss ck1 tap1 clock_buffer
-xclock2 i_n i_p pd vddd vss ck2 tap2 clock_buffer
-xclock3 q_n q_p pd vddd vss ck3 tap3 clock_buffer
+xbias iref analog_pd vdda vddd vss vbias vlow vtail bias_mirror
+xdivider clk_p clk_n vtail analog_pd vddd vss i_p i_n q_p q_n quadrature_divider
+xclock0 i_p i_n analog_pd vddd vss ck0 tap0 clock_buffer
+xclock1 q_p q_n analog_pd vddd vss ck1 tap1 clock_buffer
+xclock2 i_n i_p analog_pd vddd vss ck2 tap2 clock_buffer
+xclock3 q_n q_p analog_pd vddd vss ck3 tap3 clock_buffer
 
 * clock lines across 32 driver inputs, about 300 um of Metal3 each
 xwire_ck0 ck0 vss cparasitic C=60f
@@ -21,12 +21,14 @@ xtap0 logic_ck0 tap0 vddd vss sg13g2_buf_4
 xtap1 logic_ck1 tap1 vddd vss sg13g2_buf_4
 xtap2 logic_ck2 tap2 vddd vss sg13g2_buf_4
 xtap3 logic_ck3 tap3 vddd vss sg13g2_buf_4
-xpower_down pd_n pd vddd vss sg13g2_inv_2
+* The logic keeps the analog running until its clk_out gate has closed; a low clock_run powers it down.
+xanalog_pd analog_pd clock_run vddd vss sg13g2_inv_2
+xpower_down pd_n analog_pd vddd vss sg13g2_inv_2
 
 * conversion control
 xlogic logic_ck0 logic_ck1 logic_ck2 logic_ck3 rst_n pd code[0] code[1] code[2] code[3] code[4] code[5] code[6] code[7] code[8] code[9] code[10] code[11] code[12] code[13] code[14] code[15]
 + switch[0] switch[1] switch[2] switch[3] switch[4] switch[5] switch[6] switch[7] switch[8] switch[9] switch[10] switch[11] switch[12] switch[13] switch[14] switch[15] switch[16] switch[17] switch[18] switch[19] switch[20] switch[21] switch[22] switch[23] switch[24] switch[25] switch[26] switch[27] switch[28] switch[29] switch[30] switch[31] switch[32] switch[33] switch[34] switch[35] switch[36] switch[37] switch[38] switch[39] switch[40] switch[41] switch[42] switch[43] switch[44] switch[45] switch[46] switch[47] switch[48] switch[49] switch[50] switch[51] switch[52] switch[53] switch[54] switch[55] switch[56] switch[57] switch[58] switch[59] switch[60] switch[61] switch[62] switch[63]
-+ clk_out vddd vss conversion_control
++ clk_out clock_run vddd vss conversion_control
 
 * logic outputs to the driver latches
 xdata0 d[0] switch[0] vddd vss sg13g2_buf_1
@@ -116,6 +118,6 @@ xsubdac3 d[48] d[49] d[50] d[51] d[52] d[53] d[54] d[55] d[56] d[57] d[58] d[59]
 xarray gp[63] gp[62] gp[61] gp[60] gp[59] gp[58] gp[57] gp[56] gp[55] gp[54] gp[53] gp[52] gp[51] gp[50] gp[49] gp[48] gp[47] gp[46] gp[45] gp[44] gp[43] gp[42] gp[41] gp[40] gp[39] gp[38] gp[37] gp[36] gp[35] gp[34] gp[33] gp[32] gp[31] gp[30] gp[29] gp[28] gp[27] gp[26] gp[25] gp[24] gp[23] gp[22] gp[21] gp[20] gp[19] gp[18] gp[17] gp[16] gp[15] gp[14] gp[13] gp[12] gp[11] gp[10] gp[9] gp[8] gp[7] gp[6] gp[5] gp[4] gp[3] gp[2] gp[1] gp[0]
 + gn[63] gn[62] gn[61] gn[60] gn[59] gn[58] gn[57] gn[56] gn[55] gn[54] gn[53] gn[52] gn[51] gn[50] gn[49] gn[48] gn[47] gn[46] gn[45] gn[44] gn[43] gn[42] gn[41] gn[40] gn[39] gn[38] gn[37] gn[36] gn[35] gn[34] gn[33] gn[32] gn[31] gn[30] gn[29] gn[28] gn[27] gn[26] gn[25] gn[24] gn[23] gn[22] gn[21] gn[20] gn[19] gn[18] gn[17] gn[16] gn[15] gn[14] gn[13] gn[12] gn[11] gn[10] gn[9] gn[8] gn[7] gn[6] gn[5] gn[4] gn[3] gn[2] gn[1] gn[0]
 + outp outn vbias vss cell_array
-xtermination outp outn vdda termination
+xtermination outp outn vdda vss termination
 
 .ends avelane

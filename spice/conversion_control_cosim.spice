@@ -7,7 +7,7 @@
 + sw[17] sw[18] sw[19] sw[20] sw[21] sw[22] sw[23] sw[24] sw[25] sw[26] sw[27] sw[28] sw[29] sw[30]
 + sw[31] sw[32] sw[33] sw[34] sw[35] sw[36] sw[37] sw[38] sw[39] sw[40] sw[41] sw[42] sw[43] sw[44]
 + sw[45] sw[46] sw[47] sw[48] sw[49] sw[50] sw[51] sw[52] sw[53] sw[54] sw[55] sw[56] sw[57] sw[58]
-+ sw[59] sw[60] sw[61] sw[62] sw[63] clk_out vddd vss
++ sw[59] sw[60] sw[61] sw[62] sw[63] clk_out clock_run vddd vss
 
 * XSPICE vectors reject bracketed node names, and a subcircuit hands its callers' names to them, so
 * every port reaches the bridges through a 1 ohm resistor and an internal node of its own.
@@ -98,6 +98,7 @@ rport_sw61 pin_sw61 sw[61] 1
 rport_sw62 pin_sw62 sw[62] 1
 rport_sw63 pin_sw63 sw[63] 1
 rport_clk_out pin_clk_out clk_out 1
+rport_clock_run pin_clock_run clock_run 1
 
 * inputs switch at half the supply
 alogic_inputs [pin_ck0 pin_ck1 pin_ck2 pin_ck3 pin_rst_n pin_pd pin_code0 pin_code1 pin_code2
@@ -119,7 +120,7 @@ alogic_core [logic_ck0 logic_ck1 logic_ck2 logic_ck3 logic_rst_n logic_pd logic_
 + logic_sw38 logic_sw39 logic_sw40 logic_sw41 logic_sw42 logic_sw43 logic_sw44 logic_sw45 logic_sw46
 + logic_sw47 logic_sw48 logic_sw49 logic_sw50 logic_sw51 logic_sw52 logic_sw53 logic_sw54 logic_sw55
 + logic_sw56 logic_sw57 logic_sw58 logic_sw59 logic_sw60 logic_sw61 logic_sw62 logic_sw63
-+ logic_clk_out] null logic_core
++ logic_clk_out logic_clock_run] null logic_core
 .model logic_core d_cosim simulation="ivlng" delay=1e-12 irreversible=1 sim_args=["$ROOT/build/logic/conversion_control_cosim.vvp"]
 
 * Outputs have 20 ps edges from ground to vdd, because dac_bridge has no reference node: vss must be ground.
@@ -130,13 +131,13 @@ alogic_outputs [logic_sw0 logic_sw1 logic_sw2 logic_sw3 logic_sw4 logic_sw5 logi
 + logic_sw35 logic_sw36 logic_sw37 logic_sw38 logic_sw39 logic_sw40 logic_sw41 logic_sw42 logic_sw43
 + logic_sw44 logic_sw45 logic_sw46 logic_sw47 logic_sw48 logic_sw49 logic_sw50 logic_sw51 logic_sw52
 + logic_sw53 logic_sw54 logic_sw55 logic_sw56 logic_sw57 logic_sw58 logic_sw59 logic_sw60 logic_sw61
-+ logic_sw62 logic_sw63 logic_clk_out] [pin_sw0 pin_sw1 pin_sw2 pin_sw3 pin_sw4 pin_sw5 pin_sw6
-+ pin_sw7 pin_sw8 pin_sw9 pin_sw10 pin_sw11 pin_sw12 pin_sw13 pin_sw14 pin_sw15 pin_sw16 pin_sw17
-+ pin_sw18 pin_sw19 pin_sw20 pin_sw21 pin_sw22 pin_sw23 pin_sw24 pin_sw25 pin_sw26 pin_sw27 pin_sw28
-+ pin_sw29 pin_sw30 pin_sw31 pin_sw32 pin_sw33 pin_sw34 pin_sw35 pin_sw36 pin_sw37 pin_sw38 pin_sw39
-+ pin_sw40 pin_sw41 pin_sw42 pin_sw43 pin_sw44 pin_sw45 pin_sw46 pin_sw47 pin_sw48 pin_sw49 pin_sw50
-+ pin_sw51 pin_sw52 pin_sw53 pin_sw54 pin_sw55 pin_sw56 pin_sw57 pin_sw58 pin_sw59 pin_sw60 pin_sw61
-+ pin_sw62 pin_sw63 pin_clk_out] logic_output
++ logic_sw62 logic_sw63 logic_clk_out logic_clock_run] [pin_sw0 pin_sw1 pin_sw2 pin_sw3 pin_sw4
++ pin_sw5 pin_sw6 pin_sw7 pin_sw8 pin_sw9 pin_sw10 pin_sw11 pin_sw12 pin_sw13 pin_sw14 pin_sw15
++ pin_sw16 pin_sw17 pin_sw18 pin_sw19 pin_sw20 pin_sw21 pin_sw22 pin_sw23 pin_sw24 pin_sw25 pin_sw26
++ pin_sw27 pin_sw28 pin_sw29 pin_sw30 pin_sw31 pin_sw32 pin_sw33 pin_sw34 pin_sw35 pin_sw36 pin_sw37
++ pin_sw38 pin_sw39 pin_sw40 pin_sw41 pin_sw42 pin_sw43 pin_sw44 pin_sw45 pin_sw46 pin_sw47 pin_sw48
++ pin_sw49 pin_sw50 pin_sw51 pin_sw52 pin_sw53 pin_sw54 pin_sw55 pin_sw56 pin_sw57 pin_sw58 pin_sw59
++ pin_sw60 pin_sw61 pin_sw62 pin_sw63 pin_clk_out pin_clock_run] logic_output
 .model logic_output dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)
 
 .ends conversion_control

@@ -5,7 +5,7 @@ set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]/i
 set liberty $kit/sg13g2_stdcell_typ_1p20V_25C.lib
 
 read_liberty -lib $liberty
-read_slang rtl/conversion_control.sv --top conversion_control
+read_slang -D SYNTHESIS rtl/conversion_control.sv --top conversion_control
 hierarchy -check -top conversion_control
 synth -flatten -top conversion_control
 

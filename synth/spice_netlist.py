@@ -9,7 +9,7 @@ from pathlib import Path
 
 TOP = "conversion_control"
 PORTS = (["ck0", "ck1", "ck2", "ck3", "rst_n", "pd"] + [f"code[{i}]" for i in range(16)]
-         + [f"sw[{i}]" for i in range(64)] + ["clk_out"])
+         + [f"sw[{i}]" for i in range(64)] + ["clk_out", "clock_run"])
 SUPPLIES = {"VDD": "vddd", "VSS": "vss"}
 KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from measure.linearity import CODES, endpoint_errors, linearity, transfer_curves
+from measure.linearity import CODES, dac_full_scale, endpoint_errors, linearity, transfer_curves
 from measure.record import STEP_VOLTS
 from measure.table import MeasurementError, read_table
 
@@ -72,6 +72,20 @@ def test_one_sub_dac_with_swapped_sign_fails():
         linearity(curves)
 
 
+def test_dac_full_scale_is_32_steps():
+    # 12.5 mV steps give the specified 400 mV; sub-DAC steps of 13 mV on average give 416 mV.
+    full_scales = linearity([ramp() for _ in range(4)])[3]
+    assert dac_full_scale(full_scales) == pytest.approx(0.400, rel=1e-9)
+    steps = np.array([13.26, 13.0, 12.74, 13.0]) * 1e-3
+    assert dac_full_scale(15 * steps) == pytest.approx(0.416, rel=1e-9)
+
+
+@pytest.mark.parametrize("full_scales", [[0.1875] * 3, [0.1875, 0.1875, np.nan, 0.1875], []])
+def test_dac_full_scale_needs_four_finite_sub_dacs(full_scales):
+    with pytest.raises(MeasurementError):
+        dac_full_scale(full_scales)
+
+
 def test_rows_in_any_order_give_the_same_curves():
     curves = np.array([ramp() + 0.001 * index for index in range(4)])
     subdac, code, vdiff = rows(curves)
@@ -123,6 +137,8 @@ def test_post_prints_the_figures(tmp_path):
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(figures["fs_mismatch_pct"]) == pytest.approx(100 * 0.015 / 1.005, rel=1e-4)
     assert float(figures["inl_lsb"]) < 1e-6
+    # the mean sub-DAC is 0.5 % high, so the whole DAC's 400 mV reads 402 mV
+    assert float(figures["dac_full_scale_mv"]) == pytest.approx(402, rel=1e-4)
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "short"])
@@ -137,3 +153,4 @@ def test_post_fails_on_bad_input(tmp_path, damage):
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert "static measurement failed" in done.stderr
+    assert "dac_full_scale_mv" not in done.stdout

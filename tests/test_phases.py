@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.phases import rising_edges, spacing_errors, worst_spacing_error
+from measure.phases import (DIVIDER_PHASES, buffer_delays, differential_edges, rising_edges, spacing_errors,
+                            worst_delay_step, worst_spacing_error)
 from measure.table import MeasurementError
 
 SPACING = 250e-12
@@ -102,6 +103,104 @@ def test_three_phases_fail():
         worst_spacing_error(ideal_edges()[:3], SETTLE)
 
 
+def ramps(time, events, edge):
+    return sum(np.clip((time - event) / edge + 0.5, 0, 1) for event in events)
+
+
+def divider_waves(edges, stop=8e-9, step=2e-12, edge=60e-12, middle=0.9, swing=0.25):
+    """i_p, i_n, q_p, q_n whose I rises at the phase-0 edges and falls at the phase-2 edges, Q likewise with 1 and 3."""
+    time = np.arange(0, stop, step)
+    waves = {}
+    for name, rises, falls in (("i", edges[0], edges[2]), ("q", edges[1], edges[3])):
+        level = -1 + 2 * (ramps(time, rises, edge) - ramps(time, falls, edge))
+        waves[name + "_p"] = middle + swing * level
+        waves[name + "_n"] = middle - swing * level
+    return time, waves
+
+
+def divider_edges(time, waves):
+    return differential_edges(time, [(waves[p], waves[n]) for p, n in DIVIDER_PHASES])
+
+
+def test_differential_crossings_are_found_where_the_sides_cross():
+    time = np.arange(0, 4e-9, 1e-12)
+    side = 0.2 * np.sin(2 * np.pi * 1e9 * (time - 0.3e-9))
+    found = differential_edges(time, [(0.9 + side, 0.9 - side)])[0]
+    assert found == pytest.approx([0.3e-9, 1.3e-9, 2.3e-9, 3.3e-9], abs=0.01e-12)
+
+
+def test_divider_phases_in_order_give_zero():
+    time, waves = divider_waves(ideal_edges())
+    assert worst_spacing_error(divider_edges(time, waves), SETTLE) == pytest.approx(0, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("phase", [0, 1, 2, 3])
+def test_one_late_divider_phase_gives_its_delay(phase):
+    shifts = [0, 0, 0, 0]
+    shifts[phase] = 2e-12
+    time, waves = divider_waves(ideal_edges(shifts))
+    errors = spacing_errors(divider_edges(time, waves), SETTLE)
+    assert errors.max() == pytest.approx(2e-12, abs=0.05e-12)
+    assert errors.min() == pytest.approx(-2e-12, abs=0.05e-12)
+
+
+def test_swapped_divider_sides_fail_by_a_quarter_period():
+    time, waves = divider_waves(ideal_edges())
+    waves["q_p"], waves["q_n"] = waves["q_n"], waves["q_p"]
+    assert worst_spacing_error(divider_edges(time, waves), SETTLE) >= 200e-12
+
+
+def test_buffer_delays_are_found_per_phase():
+    inputs = ideal_edges()
+    outputs = ideal_edges((100e-12, 103e-12, 100e-12, 98e-12), start_error=100e-12)
+    delays = buffer_delays(inputs, outputs, SETTLE)
+    assert delays == pytest.approx([100e-12, 103e-12, 100e-12, 98e-12], abs=1e-18)
+    assert worst_delay_step(delays) == pytest.approx(3e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("delays, worst", [((0, 2e-12, 0, -4e-12), 4e-12), ((0, -4e-12, 0, 2e-12), 4e-12),
+                                           ((1e-12, 0, 0, 0), 1e-12), ((0, 0, 0, 3e-12), 3e-12)])
+def test_worst_delay_step_in_either_order(delays, worst):
+    assert worst_delay_step(delays) == pytest.approx(worst, rel=1e-9)
+
+
+def test_buffer_delay_through_waveforms():
+    time, waves = divider_waves(ideal_edges())
+    _, clocks = square_waves(ideal_edges((120e-12, 120e-12, 123e-12, 120e-12), start_error=120e-12))
+    delays = buffer_delays(divider_edges(time, waves), rising_edges(time, clocks, 1.2), SETTLE)
+    assert delays == pytest.approx([120e-12, 120e-12, 123e-12, 120e-12], abs=0.05e-12)
+
+
+def test_a_dropped_buffer_edge_fails():
+    inputs = ideal_edges()
+    outputs = ideal_edges((100e-12,) * 4, start_error=100e-12)
+    outputs[1] = np.delete(outputs[1], 5)
+    with pytest.raises(MeasurementError):
+        buffer_delays(inputs, outputs, SETTLE)
+
+
+def test_an_added_buffer_edge_fails():
+    inputs = ideal_edges()
+    outputs = ideal_edges((100e-12,) * 4, start_error=100e-12)
+    outputs[2] = np.sort(np.append(outputs[2], outputs[2][5] + 400e-12))
+    with pytest.raises(MeasurementError):
+        buffer_delays(inputs, outputs, SETTLE)
+
+
+def test_buffer_with_three_inputs_fails():
+    with pytest.raises(MeasurementError):
+        buffer_delays(ideal_edges()[:3], ideal_edges(), SETTLE)
+
+
+def table_text(divider_shifts=(0, 0, 0, 0), clock_shifts=(0, 0, 0, 0), delay=150e-12, stop=10e-9):
+    time, divider = divider_waves(ideal_edges(divider_shifts, stop=stop), stop=stop)
+    clock_edges = ideal_edges([delay + a + b for a, b in zip(divider_shifts, clock_shifts)], stop=stop, start_error=delay)
+    _, clocks = square_waves(clock_edges, stop=stop)
+    columns = [time, divider["i_p"], divider["i_n"], divider["q_p"], divider["q_n"], *clocks]
+    rows = "\n".join(" ".join(f"{value:.6e}" for value in row) for row in zip(*columns))
+    return "time i_p i_n q_p q_n ck0 ck1 ck2 ck3\n" + rows + "\n"
+
+
 def run_post(folder, text, vdd="1.2"):
     (folder / "phases.txt").write_text(text)
     environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": vdd, "PATH": "/usr/bin:/bin"}
@@ -109,18 +208,43 @@ def run_post(folder, text, vdd="1.2"):
                           capture_output=True, text=True)
 
 
-def test_post_reads_a_written_table(tmp_path):
-    time, waves = square_waves(ideal_edges((0, 1.5e-12, 0, 0)))
-    rows = "\n".join(" ".join(f"{value:.6e}" for value in row) for row in zip(time, *waves))
-    done = run_post(tmp_path, "time ck0 ck1 ck2 ck3\n" + rows + "\n")
+def figures(done):
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().splitlines())}
+
+
+def test_post_splits_the_error_between_divider_and_buffers(tmp_path):
+    done = run_post(tmp_path, table_text(divider_shifts=(0, 1.5e-12, 0, 0), clock_shifts=(0, 0, 0, 2.5e-12)))
     assert done.returncode == 0, done.stderr
-    name, value = done.stdout.strip().split(" = ")
-    assert name == "spacing_error_ps"
-    assert float(value) == pytest.approx(1.5, abs=0.05)
+    found = figures(done)
+    assert set(found) == {"spacing_error_ps", "divider_spacing_error_ps", "buffer_spacing_error_ps"}
+    assert found["divider_spacing_error_ps"] == pytest.approx(1.5, abs=0.05)
+    assert found["buffer_spacing_error_ps"] == pytest.approx(2.5, abs=0.05)
+    # phase 3 late by 2.5 ps at the clock inputs, phase 1 by 1.5 ps
+    assert found["spacing_error_ps"] == pytest.approx(2.5, abs=0.05)
 
 
-@pytest.mark.parametrize("text", ["", "time ck0 ck1 ck2\n0 0 0 0\n1e-9 1 1 1\n", "time ck0 ck1 ck2 ck3\n0 0 0 0 x\n"])
+def test_post_reads_the_clock_error_alone(tmp_path):
+    done = run_post(tmp_path, table_text(clock_shifts=(0, 0, -3e-12, 0)))
+    assert done.returncode == 0, done.stderr
+    found = figures(done)
+    assert found["spacing_error_ps"] == pytest.approx(3, abs=0.05)
+    assert found["divider_spacing_error_ps"] == pytest.approx(0, abs=0.05)
+    assert found["buffer_spacing_error_ps"] == pytest.approx(3, abs=0.05)
+
+
+@pytest.mark.parametrize("text", ["", "time ck0 ck1 ck2 ck3\n0 0 0 0 0\n1e-9 1 1 1 1\n",
+                                  "time i_p i_n q_p q_n ck0 ck1 ck2\n0 0 0 0 0 0 0 0\n1e-9 1 1 1 1 1 1 1\n",
+                                  "time i_p i_n q_p q_n ck0 ck1 ck2 ck3\n0 0 0 0 0 0 0 0 x\n"])
 def test_post_fails_on_a_missing_or_garbled_table(tmp_path, text):
     done = run_post(tmp_path, text)
     assert done.returncode != 0
     assert "spacing_error_ps" not in done.stdout
+
+
+def test_post_fails_on_a_stuck_divider_output(tmp_path):
+    text = table_text()
+    lines = text.splitlines()
+    stuck = [lines[0]] + [" ".join(row.split()[:3] + ["0.9", "0.9"] + row.split()[5:]) for row in lines[1:]]
+    done = run_post(tmp_path, "\n".join(stuck) + "\n")
+    assert done.returncode != 0
+    assert "divider_spacing_error_ps" not in done.stdout

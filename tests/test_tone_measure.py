@@ -1,10 +1,11 @@
 import numpy as np
 import pytest
 
-from measure.record import RECORD, SAMPLES, STEP_VOLTS, overlapped, tone_codes
+from measure.record import RECORD, SAMPLE_PERIOD, SAMPLES, STEP_VOLTS, overlapped, tone_codes
 from measure.slots import best_delay, code_errors, full_scale_volts, mid_slot_levels
 from measure.spectrum import resample, sndr_db
 from measure.table import MeasurementError
+from measure.tone import DELAYS
 from signals import held_output
 
 CODES = tone_codes()
@@ -82,6 +83,60 @@ def test_a_one_slot_lag_is_caught():
     assert code_errors(np.roll(levels, 1), STEPS)[0] > 10
 
 
+def peaked_output(codes, first_slot, delay, repeats=3, step=STEP_VOLTS):
+    """Overlapped output that reaches slot n's level only at its middle, so one delay alone fits exactly."""
+    slots = np.arange(-SAMPLES, repeats * SAMPLES)
+    levels = (overlapped(codes) * step)[slots % SAMPLES]
+    return first_slot + delay + (slots + 0.5) * SAMPLE_PERIOD, levels
+
+
+def settling_output(codes, first_slot, delay, tau=40e-12, repeats=3, step=STEP_VOLTS, grid=1e-12):
+    """Overlapped output that settles exponentially towards each slot's level from the previous one."""
+    levels = np.tile(overlapped(codes) * step, repeats)
+    time = np.arange(first_slot, first_slot + delay + levels.size * SAMPLE_PERIOD, grid)
+    slot = np.floor((time - first_slot - delay) / SAMPLE_PERIOD).astype(int)
+    inside = slot >= 0
+    value = np.zeros_like(time)
+    since = time[inside] - first_slot - delay - slot[inside] * SAMPLE_PERIOD
+    previous = np.where(slot[inside] > 0, levels[slot[inside] - 1], 0.0)
+    value[inside] = levels[slot[inside]] + (previous - levels[slot[inside]]) * np.exp(-since / tau)
+    return time, value
+
+
+def test_the_search_covers_a_slot_beyond_the_slowest_corner():
+    assert DELAYS[0] == 0
+    assert DELAYS[-1] >= 440e-12 + SAMPLE_PERIOD
+
+
+def test_neighbouring_slots_do_not_fit_the_codes():
+    variance = np.var(STEPS)
+    for lag in (-2, -1, 1, 2):
+        shifted = np.roll(STEPS, lag)
+        gain, offset = np.polyfit(STEPS, shifted, 1)
+        left = np.mean((shifted - gain * STEPS - offset) ** 2)
+        assert left > 0.05 * variance
+        # what fits best two slots away fits with the sign reversed, which fails every slot
+        if abs(lag) == 2:
+            assert gain < 0
+
+
+@pytest.mark.parametrize("delay", [0.0, 180e-12, 245e-12, 440e-12, 600e-12, 745e-12])
+def test_search_finds_the_exact_delay_across_its_range(delay):
+    time, value = peaked_output(CODES, 2e-9, delay)
+    assert best_delay(time, value, 2e-9, STEPS, DELAYS) == pytest.approx(delay, abs=1e-15)
+
+
+@pytest.mark.parametrize("delay", [180e-12, 440e-12, 600e-12, 700e-12])
+def test_settling_output_is_read_inside_its_own_slot(delay):
+    time, value = settling_output(CODES, 2e-9, delay)
+    found = best_delay(time, value, 2e-9, STEPS, DELAYS)
+    # the best-settled reading is at the end of the slot
+    assert delay - SAMPLE_PERIOD / 2 < found <= delay + SAMPLE_PERIOD / 2
+    errors, gain = code_errors(levels_of(time, value, found), STEPS)
+    assert errors == 0
+    assert gain == pytest.approx(STEP_VOLTS, rel=0.05)
+
+
 def test_levels_of_the_wrong_length_fail():
     with pytest.raises(MeasurementError):
         code_errors(np.zeros(SAMPLES - 1), STEPS)
@@ -107,6 +162,41 @@ def test_tone_figures_find_the_record_after_the_pipeline():
     assert full_scale == pytest.approx(0.4, rel=1e-3)
     assert tone_figures(time, value, clock, 1.2, latency - 1)[1] > 10
     assert tone_figures(time, value, clock, 1.2, latency + 1)[1] > 10
+
+
+def pipeline_output(delay, latency=4, first_edge=1.3e-9, sign=1):
+    held_time, held_value = peaked_output(CODES, first_edge + latency * 1e-9, delay)
+    time = np.arange(0, held_time[-1], 5e-12)
+    value = sign * np.interp(time, held_time, held_value, left=0.0)
+    # ramped edges, so that phase 0 crosses its middle exactly on time
+    rises = np.arange(first_edge, time[-1], 1e-9)
+    points = np.sort(np.concatenate([rises - 10e-12, rises + 10e-12, rises + 490e-12, rises + 510e-12]))
+    clock = np.interp(time, points, np.tile([0.0, 1.2, 1.2, 0.0], rises.size))
+    return time, value, clock
+
+
+@pytest.mark.parametrize("delay", [600e-12, 700e-12])
+def test_tone_figures_find_a_delay_beyond_half_a_nanosecond(delay):
+    from measure.tone import tone_figures
+    time, value, clock = pipeline_output(delay)
+    sndr, errors, full_scale, found = tone_figures(time, value, clock, 1.2, 4)
+    assert errors == 0
+    assert found == pytest.approx(delay, abs=1e-15)
+    assert full_scale == pytest.approx(0.4, rel=1e-3)
+
+
+def test_a_delay_beyond_the_search_fails_the_record():
+    from measure.tone import tone_figures
+    time, value, clock = pipeline_output(DELAYS[-1] + 100e-12)
+    assert tone_figures(time, value, clock, 1.2, 4)[1] == SAMPLES
+
+
+def test_swapped_sign_fails_every_slot_through_the_whole_search():
+    from measure.tone import tone_figures
+    time, value, clock = pipeline_output(245e-12, sign=-1)
+    sndr, errors, full_scale, found = tone_figures(time, value, clock, 1.2, 4)
+    assert errors == SAMPLES
+    assert found == pytest.approx(245e-12, abs=1e-15)
 
 
 def test_tone_figures_need_a_whole_record_and_a_clock():

@@ -3,21 +3,23 @@ import pytest
 
 from measure.record import SAMPLE_PERIOD
 from measure.table import MeasurementError
-from measure.wake import mean_current, wake_time
+from measure.wake import mean_current, phase_start, shortest_pulse, wake_after_power_down, wake_after_sleep
 
 VDD = 1.2
 ENTER, RELEASE, STOP = 8e-9, 208e-9, 240e-9
 SETTLED = -0.2
 
 
+def regular_edges(start, stop, order=(0, 1, 2, 3)):
+    return [np.arange(start + slot * SAMPLE_PERIOD, stop, 4 * SAMPLE_PERIOD) for slot in order]
+
+
 def clocks_and_output(tail_volts, tau, restart=0.5e-9):
     time = np.arange(0, STOP, 5e-12)
     running = (time < ENTER) | (time > RELEASE + restart)
-    edges = []
-    for phase in range(4):
-        first = np.arange(phase * SAMPLE_PERIOD, ENTER, 4 * SAMPLE_PERIOD)
-        later = np.arange(RELEASE + restart + phase * SAMPLE_PERIOD, STOP, 4 * SAMPLE_PERIOD)
-        edges.append(np.concatenate([first, later]))
+    first = regular_edges(0, ENTER)
+    later = regular_edges(RELEASE + restart, STOP)
+    edges = [np.concatenate([a, b]) for a, b in zip(first, later)]
     value = np.where(running, SETTLED, 0.0)
     after = time > RELEASE + restart
     value[after] += tail_volts * np.exp(-(time[after] - RELEASE) / tau)
@@ -30,39 +32,115 @@ def clocks_and_output(tail_volts, tau, restart=0.5e-9):
 def test_known_exponential_tail(sign):
     tau, tail = 5e-9, 0.1
     time, value, pd, edges = clocks_and_output(sign * tail, tau)
-    expected = tau * np.log(tail / 0.0125)
-    found, settled = wake_time(time, value, pd, edges, VDD)
+    found, settled, release = wake_after_power_down(time, value, pd, edges, VDD)
     assert settled == pytest.approx(SETTLED, abs=1e-6)
-    assert found == pytest.approx(expected, abs=0.3e-9)
+    assert release == pytest.approx(RELEASE, abs=20e-12)
+    assert found == pytest.approx(tau * np.log(tail / 0.0125), abs=0.3e-9)
 
 
 def test_slow_and_fast_tails_are_not_confused():
-    fast = wake_time(*clocks_and_output(0.1, 2e-9), VDD)[0]
-    slow = wake_time(*clocks_and_output(0.1, 8e-9), VDD)[0]
+    fast = wake_after_power_down(*clocks_and_output(0.1, 2e-9), VDD)[0]
+    slow = wake_after_power_down(*clocks_and_output(0.1, 8e-9), VDD)[0]
     assert slow > 3 * fast
 
 
 def test_no_tail_gives_the_first_slot():
-    found, _ = wake_time(*clocks_and_output(0.0, 1e-9, restart=2e-9), VDD)
+    found = wake_after_power_down(*clocks_and_output(0.0, 1e-9, restart=2e-9), VDD)[0]
     assert 2e-9 < found < 2.5e-9
 
 
 def test_unsettled_end_fails():
     with pytest.raises(MeasurementError):
-        wake_time(*clocks_and_output(0.3, 100e-9), VDD)
+        wake_after_power_down(*clocks_and_output(0.3, 100e-9), VDD)
 
 
 def test_missing_release_fails():
     time, value, pd, edges = clocks_and_output(0.1, 5e-9)
     with pytest.raises(MeasurementError):
-        wake_time(time, value, np.where(time > ENTER, VDD, 0.0), edges, VDD)
+        wake_after_power_down(time, value, np.where(time > ENTER, VDD, 0.0), edges, VDD)
 
 
 def test_stopped_clock_fails():
     time, value, pd, edges = clocks_and_output(0.1, 5e-9)
     early = [phase[phase < ENTER] for phase in edges]
     with pytest.raises(MeasurementError):
-        wake_time(time, value, pd, early, VDD)
+        wake_after_power_down(time, value, pd, early, VDD)
+
+
+def test_a_start_in_power_down_is_allowed_before_the_active_level():
+    cold_release, enter, warm_release, stop = 1e-9, 13e-9, 213e-9, 247e-9
+    time = np.arange(0, stop, 5e-12)
+    first = regular_edges(cold_release + 0.5e-9, enter)
+    later = regular_edges(warm_release + 0.5e-9, stop)
+    edges = [np.concatenate([a, b]) for a, b in zip(first, later)]
+    active = (time > cold_release) & (time < enter) | (time > warm_release)
+    value = np.where(active, SETTLED, 0.0)
+    warm_tail = time > warm_release
+    value[warm_tail] -= 0.1 * np.exp(-(time[warm_tail] - warm_release) / 1e-9)
+    pd = np.where((time < cold_release) | ((time > enter) & (time < warm_release)), VDD, 0.0)
+    warm, settled, release = wake_after_power_down(time, value, pd, edges, VDD)
+    assert settled == pytest.approx(SETTLED, abs=0.2e-3)
+    assert release == pytest.approx(warm_release, abs=10e-12)
+    assert warm == pytest.approx(1e-9 * np.log(0.1 / 0.0125), abs=0.3e-9)
+
+
+def sleep_run(tail_volts, tau, release=1e-9, stop=45e-9):
+    time = np.arange(0, stop, 5e-12)
+    edges = regular_edges(release + 0.6e-9, stop)
+    value = np.where(time > release, SETTLED, 0.0)
+    after = time > release
+    value[after] += tail_volts * np.exp(-(time[after] - release) / tau)
+    pd = np.where(time < release, VDD, 0.0)
+    return time, value, pd, edges
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_wake_after_sleep_of_a_known_tail(sign):
+    tau, tail = 3e-9, 0.15
+    found, settled, release = wake_after_sleep(*sleep_run(sign * tail, tau), VDD)
+    assert release == pytest.approx(1e-9, abs=10e-12)
+    assert settled == pytest.approx(SETTLED, abs=0.5e-3)
+    assert found == pytest.approx(tau * np.log(tail / 0.0125), abs=0.3e-9)
+
+
+def test_wake_after_sleep_still_moving_at_the_end_fails():
+    with pytest.raises(MeasurementError):
+        wake_after_sleep(*sleep_run(0.4, 20e-9), VDD)
+
+
+def test_wake_after_sleep_needs_a_start_in_power_down():
+    time, value, pd, edges = sleep_run(0.1, 2e-9)
+    with pytest.raises(MeasurementError):
+        wake_after_sleep(time, value, VDD - pd, edges, VDD)
+
+
+def test_phase_start_after_an_irregular_start():
+    release = 1e-9
+    regular = regular_edges(release + 0.7e-9, 20e-9)
+    stray = [np.array([release + 0.2e-9]), np.array([]), np.array([release + 0.45e-9]), np.array([])]
+    edges = [np.sort(np.concatenate([a, b])) for a, b in zip(stray, regular)]
+    assert phase_start(edges, release, 20e-9) == pytest.approx(0.7e-9, abs=1e-15)
+
+
+def test_phase_start_of_a_regular_run_is_its_first_edge():
+    edges = regular_edges(1.3e-9, 20e-9)
+    assert phase_start(edges, 1e-9, 20e-9) == pytest.approx(0.3e-9, abs=1e-15)
+
+
+def test_phases_in_reverse_order_fail():
+    with pytest.raises(MeasurementError):
+        phase_start(regular_edges(1.3e-9, 20e-9, order=(0, 3, 2, 1)), 1e-9, 20e-9)
+
+
+def test_phases_at_half_rate_fail():
+    edges = [np.arange(1.3e-9 + phase * 0.5e-9, 20e-9, 2e-9) for phase in range(4)]
+    with pytest.raises(MeasurementError):
+        phase_start(edges, 1e-9, 20e-9)
+
+
+def test_stopped_phases_fail():
+    with pytest.raises(MeasurementError):
+        phase_start([np.array([1.2e-9])] * 4, 1e-9, 20e-9)
 
 
 def test_mean_current_of_a_known_step():
@@ -73,22 +151,33 @@ def test_mean_current_of_a_known_step():
         mean_current(time, current, 50e-9)
 
 
-def test_cold_start_is_timed_against_the_level_before_power_down():
-    from measure.wake import wake_times
-    cold_release, enter, warm_release, stop = 1e-9, 20e-9, 220e-9, 252e-9
-    time = np.arange(0, stop, 5e-12)
-    edges = []
-    for phase in range(4):
-        first = np.arange(cold_release + 0.5e-9 + phase * SAMPLE_PERIOD, enter, 4 * SAMPLE_PERIOD)
-        later = np.arange(warm_release + 0.5e-9 + phase * SAMPLE_PERIOD, stop, 4 * SAMPLE_PERIOD)
-        edges.append(np.concatenate([first, later]))
-    value = np.where((time > cold_release) & (time < enter) | (time > warm_release), SETTLED, 0.0)
-    cold_tail = (time > cold_release) & (time < enter)
-    value[cold_tail] += 0.2 * np.exp(-(time[cold_tail] - cold_release) / 2e-9)
-    warm_tail = time > warm_release
-    value[warm_tail] -= 0.1 * np.exp(-(time[warm_tail] - warm_release) / 1e-9)
-    pd = np.where((time < cold_release) | ((time > enter) & (time < warm_release)), VDD, 0.0)
-    warm, cold, settled = wake_times(time, value, pd, edges, VDD)
-    assert settled == pytest.approx(SETTLED, abs=0.2e-3)
-    assert cold == pytest.approx(2e-9 * np.log(0.2 / 0.0125), abs=0.3e-9)
-    assert warm == pytest.approx(1e-9 * np.log(0.1 / 0.0125), abs=0.3e-9)
+def clock_with_pulses(widths, period=1e-9, step=1e-12):
+    """A 0 to VDD clock whose high pulses have the given widths, one a period, with 20 ps edges."""
+    time = np.arange(0, period * (len(widths) + 1), step)
+    value = np.zeros_like(time)
+    for index, width in enumerate(widths):
+        start = (index + 0.25) * period
+        value = np.maximum(value, np.clip(np.minimum(time - start, start + width - time) / 20e-12 + 0.5, 0, 1))
+    return time, value * VDD
+
+
+def test_shortest_pulse_of_a_regular_clock():
+    assert shortest_pulse(*clock_with_pulses([500e-12] * 6), VDD) == pytest.approx(500e-12, abs=2e-12)
+
+
+@pytest.mark.parametrize("widths", [[500e-12, 500e-12, 180e-12, 500e-12], [180e-12, 500e-12, 500e-12, 500e-12, 500e-12]])
+def test_shortest_pulse_finds_a_runt_anywhere(widths):
+    assert shortest_pulse(*clock_with_pulses(widths), VDD) == pytest.approx(180e-12, abs=2e-12)
+
+
+def test_shortest_pulse_finds_a_short_low_phase():
+    time, value = clock_with_pulses([500e-12] * 4)
+    low = (time > 1.7e-9) & (time < 1.95e-9)
+    value[low] = VDD
+    assert shortest_pulse(time, value, VDD) == pytest.approx(300e-12, abs=25e-12)
+
+
+def test_shortest_pulse_needs_whole_pulses():
+    time = np.linspace(0, 5e-9, 501)
+    with pytest.raises(MeasurementError):
+        shortest_pulse(time, np.where(time > 1e-9, VDD, 0.0), VDD)

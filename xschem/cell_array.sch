@@ -42,30 +42,20 @@ C {lab_pin.sym} 780 360 0 1 {name=l28 lab=outp}
 C {lab_pin.sym} 780 380 0 1 {name=l29 lab=outn}
 C {lab_pin.sym} 780 440 0 1 {name=l30 lab=vss}
 T {sub-DAC 3: cells 48 to 63, one instance each} 640 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=Mreference l=0.72u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=Mreference[1:0] l=0.72u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l31 lab=vbias}
 C {lab_pin.sym} 280 200 0 0 {name=l32 lab=vbias}
 C {lab_pin.sym} 320 230 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 320 200 0 1 {name=l34 lab=vss}
 T {two cell-source fingers: 100 uA of the 1 mA branch, or iref
-alone in power-down, at the cells' 8.3 uA/um} 390 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=Mdummy[44:0] l=0.72u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+alone in power-down, at the cells' 8.3 uA/um; one finger in each
+of the two middle rows of the centre column, so that their
+centroid is the array's centre} 390 175 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=Mdummy[35:0] l=0.72u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 280 600 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 320 630 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 320 600 0 1 {name=l38 lab=vss}
-T {cell-source dummies: 38 in the ring around the 9 x 8 core
-and 7 beside the reference in the centre column} 390 575 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 -300 0 0 {name=Cwire_outp model=cparasitic C=150f spiceprefix=X}
-C {lab_pin.sym} 1100 -330 0 1 {name=l39 lab=outp}
-C {lab_pin.sym} 1100 -270 0 1 {name=l40 lab=vss}
-T {output bus, about 1 mm of 4 um Metal3 over the array} 1170 -325 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 -100 0 0 {name=Cwire_outn model=cparasitic C=150f spiceprefix=X}
-C {lab_pin.sym} 1100 -130 0 1 {name=l41 lab=outn}
-C {lab_pin.sym} 1100 -70 0 1 {name=l42 lab=vss}
-T {same as outp} 1170 -125 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 100 0 0 {name=Cwire_vbias model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 1100 70 0 1 {name=l43 lab=vbias}
-C {lab_pin.sym} 1100 130 0 1 {name=l44 lab=vss}
-T {gate line along the 64 cells and the reference diode, about
-1 mm of Metal2} 1170 75 0 0 0.2 0.2 {}
+T {cell-source dummies: the ring around the 8 x 8 core, ten
+above, ten below and eight on each side} 390 575 0 0 0.2 0.2 {}
+T {wire loads come from the extraction of the drawn array (layout/cell_array.tcl)} 1100 -300 0 0 0.2 0.2 {}

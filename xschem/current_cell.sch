@@ -33,7 +33,4 @@ C {lab_pin.sym} 120 130 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 120 100 0 1 {name=l18 lab=vss}
 T {WL 21.6 um2: sigma(I) 0.85 % at gm/I 9.5; five 6 um fingers,
 the reference diode takes two} 190 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 100 0 0 {name=Cwire model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 400 70 0 1 {name=l19 lab=common}
-C {lab_pin.sym} 400 130 0 1 {name=l20 lab=vss}
-T {about 20 um of Metal1 joining the three devices} 470 75 0 0 0.2 0.2 {}
+T {wire loads come from the extraction of the drawn array (layout/cell_array.tcl)} 470 75 0 0 0.2 0.2 {}

@@ -10,7 +10,8 @@ module conversion_control_cosim (
     output logic [0:15] lane1,
     output logic [0:15] lane2,
     output logic [0:15] lane3,
-    output logic        clk_out
+    output logic        clk_out,
+    output logic        clock_run
 );
 
     logic [15:0] code_bits;
@@ -26,7 +27,8 @@ module conversion_control_cosim (
 
     conversion_control logic_core (
         .ck0(controls[0]), .ck1(controls[1]), .ck2(controls[2]), .ck3(controls[3]),
-        .rst_n(controls[4]), .pd(controls[5]), .code(code_bits), .sw(sw), .clk_out(clk_out)
+        .rst_n(controls[4]), .pd(controls[5]), .code(code_bits), .sw(sw), .clk_out(clk_out),
+        .clock_run(clock_run)
     );
 
 endmodule

@@ -9,14 +9,37 @@ This page explains the circuits as they are built and where they depart from the
 | Block | Form | What it does |
 |---|---|---|
 | current_cell | xschem | 30u/0.72u source (21.6 um2, 0.85 % current sigma) under an 8u/0.13u switch pair. gp steers the current to outp, gn to outn. |
-| cell_array | xschem | 64 cells as separate instances (sub-DAC k owns cells 16k to 16k+15), the 12u/0.72u reference diode on vbias, 45 dummies, and wire loads of 150 fF on each output and 100 fF on vbias. |
+| cell_array | xschem, drawn | 64 cells as separate instances (sub-DAC k owns cells 16k to 16k+15), the reference diode as two 6u/0.72u fingers at the centre, and 36 dummies in a ring. The layout is drawn by layout/cell_array.tcl, and every whole-DAC bench simulates its capacitance extraction. |
 | cell_driver | xschem | Latch transparent while cl is high, then a gate that passes the latch while ck is high and z while ck is low. Output stages pull up to vddd with PMOS and down to vlow with PMOS, strong up and weak down, so gp and gn cross in the upper part of the swing. |
 | subdac_drivers | SPICE | 16 drivers, z high for cells 0 to 7 and low for 8 to 15 (the balanced zero). |
-| termination | xschem | Two 50 ohm rsil resistors to vdda, 8 um wide. |
+| termination | xschem | Two 50 ohm rsil resistors to vdda, 8 um wide, with their bodies on vss as the layout will have them. |
 
 A thermometer one steers its cell to outn, so outp - outn grows with the code. Code x turns x + 8 cells to outn, and cell 15 never switches. The external load is the modulator driver, 50 ohm and 0.3 pF per side to the supply, so each side sees 25 ohm and one sample step is 12.5 mV differential.
 
 The switch pair sits on a common source near 0.36 V at the slow corner. Body effect puts the switch threshold near 0.52 V, so the switch is 8 um wide rather than the 0.65 V of gate drive that the plan assumed. With the output as low as 0.815 V at slow, the source keeps 0.18 V above its saturation voltage and the on switch 0.27 V. No cascode fits.
+
+## Drawn array
+
+The array is drawn by a Magic Tcl script with the kit's device generator (layout/cell_array.tcl, `make layout`). It places a core of 16 by 8 positions: in the left half the cell in column u and row v belongs to sub-DAC (u + v) mod 4, and the right half is the left half turned through 180 degrees. Each row and each column therefore holds every sub-DAC twice, cells 2m and 2m+1 of a sub-DAC are point twins, and all four sub-DACs and the reference diode share one centroid at the array's centre. A ring of dummy sources surrounds the core. The cells-per-sub-DAC count is a parameter of the script, for the six-bit array.
+
+```
+Entries are sub-DAC:cell. d = dummy (30u/0.72u, all terminals on vss). R = reference finger
+(6u/0.72u). : = centre column. Gate ports are at the top edge; the outp and outn collectors
+(Metal5) lie below the bottom ring.
+
+         d     d     d     d     d        d     d     d     d     d
+row 7    d   3:62  0:14  1:30  2:46  :  3:49  2:33  1:17  0:01   d
+row 6    d   2:44  3:60  0:12  1:28  :  0:03  3:51  2:35  1:19   d
+row 5    d   1:26  2:42  3:58  0:10  :  1:21  0:05  3:53  2:37   d
+row 4    d   0:08  1:24  2:40  3:56  R  2:39  1:23  0:07  3:55   d
+row 3    d   3:54  0:06  1:22  2:38  R  3:57  2:41  1:25  0:09   d
+row 2    d   2:36  3:52  0:04  1:20  :  0:11  3:59  2:43  1:27   d
+row 1    d   1:18  2:34  3:50  0:02  :  1:29  0:13  3:61  2:45   d
+row 0    d   0:00  1:16  2:32  3:48  :  2:47  1:31  0:15  3:63   d
+         d     d     d     d     d        d     d     d     d     d
+```
+
+Each cell is its source with the switch pair above it, mirrored about the cell's axis, so outp runs on a Metal4 bus on the left of each column and outn on the mirror-image bus on the right. Each gate line is its own Metal2 track from the lowest row to the top edge, with a Metal3 stub across the whole half channel, so every gate route within a sub-DAC has the same length, and vss shields close each half channel. vbias is a Metal1 line per row joined by a Metal2 spine up the centre column, and vss is one net (a tap rail per row and straps at both ends), because two grounds that both tap the substrate would be shorted. The array measures 196.8 by 130.2 um. Its extraction gives 23.1 to 23.4 fF of wiring on each gate line, 242 fF on outp, 241 fF on outn and 546 fF on vbias; these replace the estimated wire loads of the schematic.
 
 ## Clocking
 
@@ -33,7 +56,9 @@ The bench pushes 100 uA into iref. While active, iref enters an input diode and 
 
 vtail is an NMOS diode of 10u/0.13u at 100 uA, the reference of the divider's tails. vlow comes from a replica of the cell (source and on switch) whose common source drives an 80u/0.13u PMOS follower, decoupled by 11.25 pF of cap_cmim. It sits one threshold above the cells' common source (0.84 V at typical) and sinks the falling gates' charge, rising about 20 mV for 100 uA.
 
-In power-down a PMOS routes iref into the array's reference diode alone, which holds vbias within 7 mV of its active value. The divider's tails are pulled to vss, PMOS headers above its loads open and one output of each latch is pulled low, so it rests in a defined state with no static current. The clock buffers hold ck and tap low. In each driver, series devices cut the output stages from vddd and vlow and separate NMOS clamp gp and gn to vss, so no cell conducts and vlow keeps its charge. A keeper of about 1.7 uA (a 1 uA replica and a sub-microamp pull-up) holds vlow within about 12 mV of its active value through an unlimited sleep. The conversion control is held in reset.
+In power-down a PMOS routes iref into the array's reference diode alone, which holds vbias within 7 mV of its active value. The divider's tails are pulled to vss with vtail. Each latch load has its own PMOS header: the one above the output that an NMOS pulls low opens in power-down, and the other stays on and holds its output at vddd, so each latch rests with one output low and one high and no path from vddd to vss. The release then starts each latch from a full imbalance rather than from its balanced point. The latch clock devices take vtail directly: a switch from vtail to their bias would have to pass 0.58 V at slow, where neither an NMOS nor a PMOS with a 1.08 V gate drive conducts. The clock buffers hold ck and tap low. In each driver, series devices cut the output stages from vddd and vlow and separate NMOS clamp gp and gn to vss, so no cell conducts and vlow keeps its charge. A keeper of about 1.7 uA (a 1 uA replica and a sub-microamp pull-up) holds vlow within about 12 mV of its active value through an unlimited sleep. The conversion control is held in reset.
+
+The analog blocks take their power-down from the logic's clock_run output rather than from pd, through one kit inverter (analog_pd), so that they stop only after the clk_out gate has closed (see below). clock_run is active high, so a logic output still low at power-up leaves the analog powered down.
 
 ## Conversion control
 
@@ -46,13 +71,23 @@ The conversion control is synthesisable SystemVerilog on sg13g2_stdcell (rtl/con
 | 2 | phase 3 at 0.75, phase 2 at 1.5 and 2.5 ns | phase 2 at 3.5 ns | phase 2 at 4.5 ns | 5.50 ns |
 | 3 | phase 3 at 0.75, 1.75 and 2.75 ns | phase 3 at 3.75 ns | phase 3 at 4.75 ns | 5.75 ns |
 
-Times count from the input register on phase 0. Reset and power-down clear every register after the input register at once, and each phase domain releases through its own two-flop synchroniser. The logic has 164 flip-flops and 304 cells after synthesis with the typical Liberty. clk_out is ck0 passed through, and the flow joins it to the ck0 tree so that it leaves with about the delay of the registers that capture code.
+Times count from the input register on phase 0. Reset and power-down clear every register after the input register at once, and each phase domain releases through its own two-flop synchroniser. The logic has 164 flip-flops, one latch and 306 cells after synthesis with the typical Liberty. clk_out is ck0 through a clock gate. A latch, transparent while ck0 is low and cleared while rst_n is low, holds the phase-0 domain's synchronised release, and an AND of ck0 and the latch drives clk_out. clk_out therefore starts and stops only while ck0 is low, and every pulse is a whole ck0 high phase. On entry, pd resets the logic at once, and the gate closes at the next fall of ck0, or at once if ck0 is already low; only then does clock_run fall and stop the analog clock path. If the input clock has stopped with ck0 high, the analog stays powered until ck0 falls. On release, clock_run rises with pd's fall and the analog clock path restarts at once. The gate opens in the ck0 low phase after the second phase-0 rising edge free of reset and power-down, so the first clk_out pulse is the third ck0 pulse after release, and the irregular edges of the waking clock path stay inside the chip. Asserting rst_n closes the gate at once and may cut a clk_out pulse short, so rst_n should be held low at power-up.
+
+| Event | clk_out | clock_run and the analog |
+|---|---|---|
+| pd rises, ck0 low | stays low | falls at once; the analog stops |
+| pd rises, ck0 high | finishes the pulse | falls when ck0 falls |
+| pd falls | first pulse on the third ck0 rising edge | rises at once; the analog restarts |
+| rst_n falls | falls at once | falls at once if pd is high |
+
+The gate is a kit sg13g2_dllrq_1 and sg13g2_and2_2 in synthesis, because Yosys infers no latch with an asynchronous clear. The flow times it with a setup and hold data check on the AND, and the latch borrows about 0.05 ns at slow, where its path ends at 0.000 ns of slack.
 
 | Port contract at the pins (flow constraints) | Value |
 |---|---|
 | code valid after a clk_out rising edge | from 0.35 ns |
 | code held after the next clk_out rising edge | until 0.05 ns |
 | load on clk_out | 20 fF |
+| clock_run | asynchronous, not timed (a false path), one kit inverter as load |
 | sw outputs, against the driver latch's closing edge | 0.10 ns before it (max), 0.05 ns after it (min) |
 
 ## Departures from the plan
@@ -60,9 +95,11 @@ Times count from the input register on phase 0. Reset and power-down clear every
 | Plan | Built | Reason |
 |---|---|---|
 | Pipeline refills in 4 ns | 5 cycles from input register to window | The encoder needs two same-phase hops to meet setup at the slow corner. |
-| Tone record after 8 ns of settling | after 9 ns, reset released at 0.3 ns | The longer pipeline holds the balanced zero until about 7.5 ns. |
-| Wake bench: 8 ns active, 200 ns of power-down, 32 ns | starts in power-down from its operating point, wakes at 1 ns, power-down from 15 ns to 215 ns, 24 ns after release | One run shows both a wake after an unlimited sleep and the wake after 200 ns. The pipeline needs about 7 ns before a settled level exists, and the shorter tail keeps the run under 30 minutes; a wake slower than about 22 ns fails the measurement instead of printing a figure. |
-| Power bench: 8 ns | 10.5 ns | The logic's gate netlist leaves reset later than the ideal model. |
+| Tone record after 8 ns of settling | from 9 ns, and never before the second slot after the first clk_out edge's pipeline; the run starts in power-down and reset, both released at 0.3 ns | The longer pipeline and the clock gate hold the balanced zero until about 10 ns at typical. No bench starts a latch or the divider with `.ic`. |
+| Wake bench: 8 ns active, 200 ns of power-down, 32 ns | two benches. `wake` starts in power-down and reset, releases reset at 0.5 ns and power-down at 1 ns, holds power-down from 15 ns to 215 ns and runs 32 ns past the release. `sleep_wake` starts from the power-down operating point and runs 36 ns past its release | The two run side by side. The active part before power-down is long enough for a settled level after a start from power-down, and 32 ns after release lets any wake up to the 30 ns limit print its figure. The final level of `sleep_wake` is the last 4 ns of the run, which must also show no drift. |
+| Power-down current from the wake run | the wake run's supply current plus the logic's leakage from its gate netlist at the same corner (benches/logic_leakage.sp), both in the one command bench `wake` | The wake run co-simulates the logic, which draws no supply current there. |
+| Power bench: 8 ns | 13 ns, record from 9.75 ns | The logic's gate netlist leaves reset later than the ideal model, and the run starts in power-down. |
+| Analog power-down from pd | from the logic's clock_run | clk_out must not be cut short by power-down. |
 | Switch gate drive about 0.65 V | about 0.52 V threshold with body effect | 8 um switches keep the on switch in saturation at slow. |
 | At most 24 devices per driver | 28 transistors | The local clock complements, the latch, the zero gate and the power-down cut-offs and clamps need them. |
 

@@ -28,12 +28,46 @@ The first tone run converted correctly but reported 128 code errors and a negati
 
 ## Wake run too long
 
-The wake run (a start in power-down, 200 ns of power-down with the 2 GHz clock running, and release) did not finish in 30 minutes of CPU at typical. In power-down every edge of the input clock still costs about a dozen time points of the whole DAC, about 8.7 s of CPU per simulated nanosecond, and ngspice tightens its truncation-error tolerance for circuits with XSPICE devices. Restoring the usual tolerance (xtrtol=7) cut the power-down part by 40 %, which is not yet enough. The bench is out of the configuration until it fits, and its rows stand in signoff/pending.
+The first wake run (a start in power-down, 200 ns of power-down with the 2 GHz clock running, and release) did not finish in 30 minutes of CPU at typical. In power-down every edge of the input clock still costs about a dozen time points of the whole DAC, and ngspice tightens its truncation-error tolerance for circuits with XSPICE devices. Restoring the usual tolerance (xtrtol=7) cut the power-down part by 40 %. The run is now split in two benches that run side by side: `wake` (247 ns, about 18 CPU-minutes at typical and slow) and `sleep_wake` (37 ns from the power-down operating point, about 5 to 12 CPU-minutes).
 
 ## Clock phase spacing under mismatch
 
 The phases run meets the 5 ps spacing at all three corners on the nominal schematic (0.09 ps at typical), but the 20-sample mismatch run at typical gives a worst spacing error of 9.2 ps, with six samples over 5 ps. Runs with one block mismatched at a time put the divider at 1.1 to 1.9 ps of spacing sigma, led by its clock devices near threshold and its load resistors, and the four buffers at 1.7 to 3.5 ps, split between the input amplifier, whose offset meets the divider's slow output edges, and the inverter chain. Each needs roughly halving: a faster divider output with more current, a larger buffer input pair and more instances in the chain. That redesign is not done, and the row stands in signoff/pending.
 
+Two sizing attempts followed, each judged by the 20-sample run at typical with the spacing error printed at the divider outputs as well as at the buffer outputs. The first (larger coupling capacitors, split headers and loads, 0.2 um clock devices in the latches and the buffers' input pairs, tails and inverter chains) brought the worst spacing to 5.003 ps, with 2.08 ps at the divider and 3.62 ps of buffer delay step. Its sizes came from divider-level sensitivities, which missed that the divider's mismatch also moves the buffers' delays through the latch's held output level, so the sigma came out about 40 % above the prediction. The second attempt added a stronger buffer (1.41 mA at typical) and gave 5.29 ps, within the sampling noise of the first, so it was reverted. Dead ends on the way: latch clock devices 0.26 um or 0.3 um long stop the divider dividing, twice the input buffer tail current did not help, and skewed inverter chains stretched the ck high time past 680 ps. With the latch clock devices as near-threshold tails, sizing levels off near 2 ps of sigma per spacing within the divider's 3 mA and the buffers' 1.5 mA; a real tail source per latch or more current is the likely next step. The row stands in signoff/pending with its best figure, 5.003 ps.
+
 ## Planted clock-buffer fault crashes at slow
 
-The planted clock-buffer copy gives a 736 ps spacing error at typical, but at slow the patched phases run fails its operating point (timestep too small), so sign-off counts a crash, not a catch. The fault stands in signoff/pending until the bench starts the patched circuit cleanly at slow.
+The first planted clock-buffer copy gave a 736 ps spacing error at typical, but at slow the patched phases run failed its operating point (timestep too small), so sign-off counted a crash, not a catch. The fault is now a phase-1 buffer copy whose final PMOS was typed with 8 fingers instead of 16. It simulates at every corner and fails the phase row by its figure: 12.6, 18.7 and 9.2 ps at typical, slow and fast.
+
+## Divider did not start after power-down
+
+The wake run at typical showed all four clock-buffer outputs rising once at each release and then staying high, with no divider swing for 6 ns after the first release and 22 ns after the second. In power-down each latch pulled one output low while one shared header cut both loads, so the other output had nothing to hold it up and both sat at 0 V. The release then started each latch from its balanced point, which a noiseless run leaves only slowly. Each load now has its own header: the one above the forced output opens in power-down, the other is always on and holds its output at vddd with no path to vss. The tone, power and phases benches had hidden this with `.ic`, and they now start from power-down as the chip does.
+
+## Divider tail bias floated at slow
+
+With both latch outputs held, the divider still ran at slow in a small-swing mode that the clock buffers could not convert. The latch clock devices take their bias from vtail through a switch that opens in power-down. At slow vtail is 0.58 V and the switch's NMOS gate only 1.08 V, so with body effect the switch was off, and the bias sat 50 mV low wherever the release kick had left it. A transmission gate did no better, because its PMOS is off at 0.58 V too. The switch is gone: the clock bias is vtail itself, which the bias mirror and the divider both pull to vss in power-down.
+
+## vtail decoupling slowed the wake
+
+The 0.94 pF of cap_cmim on vtail took about 5 ns to charge from the 100 uA tail reference after release, and the divider ran with a small swing until then. It is now 0.15 pF, and at typical the phases run regularly 0.56 ns after release.
+
+## Divider start at slow
+
+At slow the divider still needs about 4 ns after release before its swing is large enough for the clock buffers, against about 1 ns aimed for. The latch clock devices sit near threshold, so their current needs vtail within about 20 mV of its 0.58 V. After release the input buffer's tail current rises with vtail, its output common mode falls by about 0.15 V, and that step couples through the 340 fF clock capacitors onto the clock bias and through the bias resistors back onto vtail. The loop multiplies the load on vtail about fourfold and stretches its settling to a few nanoseconds. Five attempts, each run as a 6 ns start at slow on a copy of the netlists, moved the start by at most 0.7 ns: ten times the vtail reference current (1 mA), a header release delayed by an RC so that the forced state outlives the tail bias (the latch then lost the state anyway, its tail still too weak), clock devices 1.5 times wider, a separate small PMOS mirror for vtail that settles in 0.7 ns, and a local diode bias for the input buffer's tail. None was kept. The likely cure is a clock path whose bias does not pass through the input buffer's common mode, such as DC coupling from the buffer to the latch clock devices, which is a redesign of the divider.
+
+## Clock gate in synthesis and timing
+
+Yosys infers no latch with an asynchronous clear: it folded the reset into the latch's enable and data, which put a gate on the latch clock. Synthesis now instantiates the kit's sg13g2_dllrq_1 and sg13g2_and2_2 under `SYNTHESIS`, and simulation keeps the `always_latch`. OpenSTA inferred no clock-gating check on a gate whose clock reaches only a port, so a setup and hold pair of data checks on the AND, made one-cycle checks by multicycle paths, stands in. The generated clock clk_out first took its latency through the latch (1.5 ns, with -0.85 ns of code setup); `-combinational` fixed that. The AND plus the resizer's port buffer then left clk_out 0.3 ns after the capturing registers (-0.07 ns of code setup at slow), so after the clock tree the AND drives the port itself and takes its clock from the latch's leaf.
+
+## Power-down that the co-simulated logic left on
+
+With the analog power-down taken from the logic's clock_stop output, the wake run after an unlimited sleep started with the analog running: a co-simulated output is low at the operating point, so the operating point had clock_stop low, and the analog was powered down only for the 1 ns before its release. The output is now clock_run, active high, and one kit inverter makes the analog power-down, so an output that is still low at power-up leaves the analog off. The wake benches also hold reset low for the first 0.5 ns, as the chip's power-up should.
+
+## Array drawing
+
+The kit's device generator takes its parameters as separate words (`{*}$params`) and its width per finger. Full-height gate tracks at 0.44 um pitch gave 30 to 49 fF per gate line, since tracks at a channel's edge had one neighbour and the others two; vss shields closing each half channel made them equal, and a 0.64 um pitch with tracks starting at the lowest stub brought them to 23.1 to 23.4 fF. The array bench's DC sweep needed `reltol=1e-5`, because with the default the first sweep point differed from the rest by 0.04 % at slow, a fifth of the mismatch being measured.
+
+## Tone record started on an unsettled slot
+
+The first tone run that started from power-down gave 17.2 dB and 2 code errors at typical. The clock gate holds clk_out until the third ck0 pulse after release, so the slot that holds sample 0 came after the fixed 9 ns settling time, and that first slot also holds the balanced zero that came before sample 0. The record now skips at least that slot, counted from the first clk_out edge.
