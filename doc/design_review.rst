@@ -5,8 +5,8 @@ The plan was reviewed before circuit work by readers who had only the specificat
 the plan was then fixed. A second review of the plan added four cases on power-down and on the
 interfaces of the logic. Each row gives the failing case, its severity, the fix that the design carries
 (or the reason there is none yet), and the run that covers it with that run's result. Results come from a
-whole ``signoff run signoff/avelane.toml`` on the schematic of commit 1747749 in a clean clone, unless the
-row says otherwise.
+whole ``signoff run signoff/avelane.toml`` in a clean clone, named in the README, unless the row says
+otherwise. Rows 17 to 24 come from the review of the first landing.
 
 .. list-table::
    :header-rows: 1
@@ -26,22 +26,22 @@ row says otherwise.
      - Power-down shorts or drains: clamping gp and gn to vss draws crowbar current through an on pull-up, or ties vlow to vss through an on pull-down.
      - serious
      - Series devices cut each output stage from vddd and vlow in power-down, and separate NMOS clamp the gates.
-     - wake (pd_current at fast, wake at every corner). Not measured yet: the wake run is out of the configuration for its run time. Driver leakage at fast with pd high is 41 nA per driver from its own operating point.
+     - wake (pd_current at fast, wake at every corner); see the README for the figures of the run named there.
    * - 3
      - Release kicks vbias by about 50 mV with a 19 ns time constant, so code -8 settles after about 32 ns.
      - serious
      - An iref-referenced diode branch of 900 uA beside the 100 uA reference diode, off in power-down, gives vbias about 103 ohm and 1.5 ns with 2.4 pF.
-     - wake. Not measured in the whole DAC yet (the wake run); in the bias block alone with ideal gate drive, the output is back within half an LSB about 4 ns after release at all three corners.
+     - wake at every corner. The bias branch is now cascoded (doc/design.md); see the README for the wake figures.
    * - 4
      - The divider's forced power-down state costs static current through its loads, and a symmetric divider can sit at its balanced point in a noiseless run.
      - serious
      - PMOS headers above the loads open in power-down and one output of each latch is pulled low. Every whole-DAC bench gives the latches a defined start, and the wake bench starts from the forced state.
-     - wake (pd_current); phases and tone start-up. The divider starts from its defined state in the tone and phases runs at all three corners; the power-down current waits for the wake run.
+     - sleep_wake and wake (phase_start_ns) at every corner; phases, tone and power start from power-down. See row 17 for the start that failed and its fix.
    * - 5
      - A final level taken as the mean of the last 10 ns after release hides a slow tail.
      - serious
      - The final level is the settled level over the last 4 ns before power-down. The measurement refuses a level that moves more than half an LSB there.
-     - wake; tests/test_wake_measure.py with a known exponential tail. The measurement and its tests are in place; the wake run waits.
+     - wake and sleep_wake; tests/test_wake_measure.py with known exponential tails and a drifting final level. The measurement also refuses a final level that drifts more than 0.2 LSB across its window.
    * - 6
      - The logic ran on the wrong phase (an inverting clock tap) and nothing checked the logic-to-driver path.
      - serious
@@ -80,18 +80,18 @@ row says otherwise.
    * - 13
      - The power-down current leaves out the conversion logic's leakage, because the wake bench co-simulates the logic.
      - serious
-     - Not fixed yet. The logic's supply current at the fast corner, with pd high and clocks low, is to be added to pd_current_ua from its transistor-level gate netlist. Listed in signoff/pending.
-     - wake (pd_current). Open.
+     - The wake bench adds the logic's supply current at the same corner, from its transistor-level gate netlist with pd high and its clocks stopped low (benches/logic_leakage.sp), to the wake run's supply current.
+     - wake (pd_current, logic_leakage_ua); see the README.
    * - 14
      - vlow floats in power-down, so a wake after a long sleep was neither designed nor tested.
      - serious
      - A keeper of about 1.7 uA holds vlow in power-down. The wake bench starts from the operating point in power-down, which stands for an unlimited sleep, and prints cold_wake_ns against the project's own row wake_after_sleep.
-     - wake (wake_after_sleep). Not measured yet: the run that shows it is the wake run.
+     - sleep_wake (wake_after_sleep) at every corner, landing run: 7.7, 11.8 and 7.4 ns at typical, slow and fast.
    * - 15
      - Asynchronous pd cuts clk_out into a runt pulse that clocks the user's logic.
      - serious
-     - Not fixed yet. clk_out needs a latch-based clock gate that closes before pd stops the clock buffers and reopens after the retimed reset release. Listed in signoff/pending.
-     - none yet. Open.
+     - A latch-based gate on clk_out, transparent while ck0 is low, closes before the analog stops and reopens after the retimed reset release. The analog power-down comes from the logic's clock_run output, which falls only once the gate has closed.
+     - logic bench (433 clk_out pulses checked across power-down entry and release, no runt) and wake (clock_out_pulse_ps against the project's row of at least 400 ps).
    * - 16
      - The code input had no setup or hold contract against clk_out.
      - serious

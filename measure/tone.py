@@ -8,14 +8,19 @@ from .slots import best_delay, code_errors, full_scale_volts, mid_slot_levels
 from .spectrum import resample, sndr_db
 from .table import MeasurementError
 
-# The pipeline holds the balanced zero until about 7.5 ns after a reset released at 0.3 ns.
+# The pipeline and the clock gate hold the balanced zero until about 9.7 ns at typical.
 SETTLE = 9e-9
 # Output delays from the phase edge at the clock buffer: 180 ps at fast, 245 ps at typical, 440 ps at slow.
 # The search reaches a whole slot past the slowest. The tone's codes decide the slot: one slot either way
 # leaves 98% of their variance in the fit, two slots 9% with the sign reversed. power.py sizes its record
-# from the last delay: its 13 ns run from 9.75 ns keeps the 8 slots it needs up to 745 ps.
-DELAYS = np.arange(0, 746e-12, 5e-12)
+# from the last delay: its 13 ns run from 9.75 ns keeps the 8 slots it needs up to 745 ps. The search
+# also starts a slot before the edge, because the launch clock clk_out leaves the logic's gate netlist
+# about 0.26 ns after ck0 but leaves the co-simulated logic at once.
+DELAYS = np.arange(-250e-12, 746e-12, 5e-12)
 CYCLE = 4 * SAMPLE_PERIOD
+# The first two cycles after sample 0 still carry the wake from power-down (the bias kick and the lanes
+# leaving reset), which held the slow corner's first slots up to 14 mV off, so the record starts after them.
+START_SLOTS = 8
 
 
 def first_slot(time, clock, vdd, latency_cycles):
@@ -26,11 +31,11 @@ def first_slot(time, clock, vdd, latency_cycles):
     return edges[0] + latency_cycles * CYCLE
 
 
-def record_slots(time, value, clock, vdd, latency_cycles, settle, count):
+def record_slots(time, value, clock, vdd, latency_cycles, settle, count, least_skip=1):
     """Mid-slot levels, expected steps and start time of count slots from the first slot after settle."""
     slot0 = first_slot(time, clock, vdd, latency_cycles)
     # The first slot also holds the balanced zero that came before sample 0, so it never counts.
-    skip = max(1, math.ceil((settle - slot0) / SAMPLE_PERIOD - 1e-9))
+    skip = max(least_skip, math.ceil((settle - slot0) / SAMPLE_PERIOD - 1e-9))
     start = slot0 + skip * SAMPLE_PERIOD
     if count <= 0 or count > SAMPLES:
         raise MeasurementError(f"{count} slots do not fit one record")
@@ -42,7 +47,8 @@ def record_slots(time, value, clock, vdd, latency_cycles, settle, count):
 
 def tone_figures(time, value, clock, vdd, latency_cycles, settle=SETTLE):
     """SNDR, code errors and full scale of one 128-sample record taken from settle on."""
-    levels, steps, start, delay = record_slots(time, value, clock, vdd, latency_cycles, settle, SAMPLES)
+    levels, steps, start, delay = record_slots(time, value, clock, vdd, latency_cycles, settle, SAMPLES,
+                                               least_skip=START_SLOTS)
     if start + RECORD > time[-1]:
         raise MeasurementError("the run ends before one whole record")
     errors, gain = code_errors(levels, steps)

@@ -37,9 +37,25 @@ def spice_options(config):
     return options
 
 
+def inline_includes(text):
+    """The deck with $ROOT set and the project's own includes copied in, since the co-simulation
+    wrappers name their binaries by $ROOT, which only signoff's plain decks have set."""
+    lines = []
+    for line in text.replace("$ROOT", str(ROOT)).splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith(str(ROOT) + "/"):
+            path = Path(words[1])
+            if not path.is_file():
+                raise MeasurementError(f"{path} is missing")
+            lines += [f"* {line}", path.read_text().replace("$ROOT", str(ROOT))]
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def compose(body_path, folder, options):
     """The bench deck with the corner's header, the configuration's cells and the kit's standard cells."""
-    body = (ROOT / body_path).read_text().replace("$ROOT", str(ROOT))
+    body = inline_includes((ROOT / body_path).read_text())
     title, rest = body.split("\n", 1)
     stop = re.search(r"^tran\s+\S+\s+(\S+)", rest, re.MULTILINE)
     if not stop:
@@ -68,7 +84,8 @@ def simulate(deck, stop, table_name, names):
     if result.returncode != 0:
         raise MeasurementError(f"ngspice exited with {result.returncode} on {deck.name}")
     problems = [line for line in text.splitlines()
-                if re.search(r"\berror\b|aborted|timestep too small", line, re.IGNORECASE)]
+                if re.search(r"\berror\b|aborted|timestep too small|unable to open|failed to load|mismatched",
+                             line, re.IGNORECASE)]
     if problems:
         raise MeasurementError(f"{deck.name}: {problems[0].strip()}")
     table = read_table(deck.parent / table_name, names)

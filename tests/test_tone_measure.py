@@ -93,9 +93,9 @@ def peaked_output(codes, first_slot, delay, repeats=3, step=STEP_VOLTS):
 def settling_output(codes, first_slot, delay, tau=40e-12, repeats=3, step=STEP_VOLTS, grid=1e-12):
     """Overlapped output that settles exponentially towards each slot's level from the previous one."""
     levels = np.tile(overlapped(codes) * step, repeats)
-    time = np.arange(first_slot, first_slot + delay + levels.size * SAMPLE_PERIOD, grid)
+    time = np.arange(first_slot - SAMPLE_PERIOD, first_slot + delay + levels.size * SAMPLE_PERIOD, grid)
     slot = np.floor((time - first_slot - delay) / SAMPLE_PERIOD).astype(int)
-    inside = slot >= 0
+    inside = (slot >= 0) & (slot < levels.size)
     value = np.zeros_like(time)
     since = time[inside] - first_slot - delay - slot[inside] * SAMPLE_PERIOD
     previous = np.where(slot[inside] > 0, levels[slot[inside] - 1], 0.0)
@@ -104,7 +104,7 @@ def settling_output(codes, first_slot, delay, tau=40e-12, repeats=3, step=STEP_V
 
 
 def test_the_search_covers_a_slot_beyond_the_slowest_corner():
-    assert DELAYS[0] == 0
+    assert DELAYS[0] == pytest.approx(-SAMPLE_PERIOD)
     assert DELAYS[-1] >= 440e-12 + SAMPLE_PERIOD
 
 
@@ -222,3 +222,20 @@ def test_power_needs_a_clean_record_and_averages_the_supply():
     assert errors > 0
     with pytest.raises(MeasurementError):
         power_figures(time, value, clock, power, 1.2, 4, 8.5e-9)
+
+
+def test_the_wake_transient_of_the_first_two_cycles_is_left_out():
+    from measure.tone import START_SLOTS, tone_figures
+    latency = 4
+    first_edge = 1.3e-9
+    start = first_edge + latency * 1e-9
+    held_time, held_value = held_output(CODES, start, 30e-12, repeats=3)
+    time = np.arange(0, held_time[-1], 5e-12)
+    value = np.interp(time, held_time, held_value, left=0.0)
+    # 15 mV off in the slots of the first two cycles, as the slow corner's wake left them
+    value[(time > start) & (time < start + START_SLOTS * SAMPLE_PERIOD)] += 15e-3
+    clock = phase_zero(time, first_edge)
+    assert START_SLOTS == 8
+    sndr, errors, _, _ = tone_figures(time, value, clock, 1.2, latency, settle=0.0)
+    assert errors == 0
+    assert sndr == pytest.approx(27.14, abs=0.1)

@@ -14,25 +14,33 @@ The design is described in [doc/design.md](doc/design.md), the plan's review in 
 
 ## Results
 
-Every figure below comes from transistor-level simulation of the schematic (no layout is drawn yet) through `signoff`. "Rehearsal" is a whole `signoff run` of commit 1747749 on a clean clone. "Final runs" are `signoff sim signoff/avelane.toml tone` at each corner and `power` at tt on the design of commit bb9b4ad, after the tone run was lengthened to 42 ns and the driver pull-down widened; the static, phases, logic and flow figures come from the rehearsal, whose blocks differ from the final design only in that pull-down. Limits are the specification's.
+Every figure below comes from transistor-level simulation through `signoff`, with the cell array as its drawn layout's capacitance extraction (the "extracted array") and every other block as its schematic. "Landing run" is the whole `.ci/run` of commit 2886c2c on a clean clone; "block runs" are `signoff sim` runs of single benches on the same design before that commit, named where they differ. Limits are the specification's, or the project's own where marked.
 
 | Row | Limit | tt | slow | fast | Source and run |
 |---|---|---|---|---|---|
-| SNDR, 0 to 1 GHz, bin 29 of 128 | at least 22 dB (stretch 24 at tt) | 27.2 dB | 27.1 dB | 27.4 dB | schematic; final runs |
-| Code errors in the tone record | 0 | 0 | 0 | 0 | schematic; final runs |
-| Full scale found by the tone bench | (400 mV nominal) | 393 mV | 340 mV | 456 mV | schematic; final runs |
-| INL, worst sub-DAC, 20 mismatch samples | at most 0.25 LSB | 0.043 LSB | | | schematic; rehearsal |
-| DNL, worst sub-DAC, 20 mismatch samples | at most 0.25 LSB | 0.027 LSB | | | schematic; rehearsal |
-| Full-scale mismatch of the sub-DACs | at most 1 % | under 0.001 % | under 0.001 % | under 0.001 % | schematic; rehearsal |
-| Full-scale mismatch, 20 samples | at most 1 % | worst 0.65 % | | | schematic; rehearsal |
-| Phase spacing error | at most 5 ps | 0.09 ps | 0.21 ps | 0.07 ps | schematic; rehearsal |
-| Phase spacing error, 20 samples | at most 5 ps | **9.2 ps, unmet** | | | schematic; rehearsal |
-| Active power | at most 70 mW | 37.1 mW | | | schematic with the logic as kit cells, no code error in its record; final run |
-| Wake-up time | at most 30 ns (stretch 10 ns) | **not measured** | | | the wake run does not finish in 30 minutes of CPU |
-| Power-down current | at most 20 uA at fast | | | **not measured** | as above |
+| SNDR, 0 to 1 GHz, bin 29 of 128 | at least 22 dB (stretch 24 at tt) | 27.1 dB | 26.5 dB | 27.2 dB | extracted array; landing run |
+| Code errors in the tone record | 0 | 0 | 0 | 0 | extracted array; landing run |
+| Full scale found by the tone bench | (400 mV nominal) | 379 mV | 340 mV | 412 mV | extracted array; landing run |
+| DAC full scale from the static steps | project: 360 to 440 mV | 404.9 mV | 398.0 mV | 427.2 mV | extracted array; landing run |
+| INL, worst sub-DAC, 20 mismatch samples | at most 0.25 LSB | 0.045 LSB | | | extracted array; landing run |
+| DNL, worst sub-DAC, 20 mismatch samples | at most 0.25 LSB | 0.022 LSB | | | extracted array; landing run |
+| Full-scale mismatch of the sub-DACs | at most 1 % | under 0.001 % | under 0.001 % | under 0.001 % | extracted array; landing run |
+| Full-scale mismatch, 20 samples | at most 1 % | worst 0.44 % | | | extracted array; landing run |
+| Full-scale mismatch of the array alone, 20 samples | at most 1 % | worst 0.26 % | | | extracted array, cell_array configuration; landing run |
+| Phase spacing error | at most 5 ps | 0.09 ps | 0.28 ps | 0.21 ps | schematic; landing run |
+| Phase spacing error, 20 samples | at most 5 ps | **5.003 ps, unmet** | | | schematic; landing run |
+| Wake after 200 ns of power-down | at most 30 ns (stretch 10 ns) | see below | | | rerun pending |
+| Wake after an unlimited sleep | project: at most 30 ns | 7.7 ns | 11.8 ns | 7.4 ns | extracted array; landing run |
+| First regular phase edge after that release | project: at most 1 ns | **1.80 ns** | **3.90 ns** | **1.50 ns** | extracted array; landing run; unmet, in signoff/pending |
+| Power-down current, logic leakage included | at most 20 uA at fast | see below | | | rerun pending |
+| Shortest clk_out pulse across power-down entry and release | project: at least 400 ps | see below | | | rerun pending |
+| Active power | at most 70 mW | 39.5 mW | | | extracted array with the logic as kit cells, no code error in its record; landing run |
+| Driver low level above the common source | project: 400, 465, 310 mV at most | 357 mV | 464 mV | 246 mV | extracted array; landing run |
+| Driver crossing as a fraction of the swing | project: at least 0.5 | 0.58 | 0.57 | 0.57 | extracted array; landing run |
+| Array DRC errors, LVS | 0, match | 0, match | | | drawn array; landing run |
 | Model against transistors | within 1.5 dB | **no model yet** | | | |
-| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | Icarus on the RTL; rehearsal |
-| Logic flow: violations, setup and hold slack | 0, at least 0 | 0, +0.063 ns, +0.098 ns | | | OpenROAD, slow and fast Liberty with 5 % derate; rehearsal |
+| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | Icarus on the RTL; landing run |
+| Logic flow: violations, setup and hold slack | 0, at least 0 | 0, 0.000 ns, +0.049 ns | | | OpenROAD, slow and fast Liberty with 5 % derate; the setup figure is the clock-gate latch borrowing 0.05 ns at slow; landing run |
 
 Unmet rows and unbuilt parts are listed in `signoff/pending`, each with its reason.
 
@@ -44,9 +52,10 @@ The project needs ngspice 45, xschem, Icarus Verilog, Verilator, Yosys, OpenROAD
 |---|---|
 | `make sim BENCH=tone CORNER=tt` | builds the netlists and the logic, runs the whole DAC on the full-scale tone at typical and prints its SNDR (about 20 minutes) |
 | `make test` | the unit tests, then `signoff run` on every configuration in `signoff/` |
-| `make sim BENCH=NAME CORNER=slow` | one bench at one corner: static, phases, tone, wake, power, logic, flow |
+| `make sim BENCH=NAME CORNER=slow` | one bench at one corner: static, driver, phases, tone, wake, sleep_wake, power, logic, flow |
 | `make mismatch BENCH=static` | the 20-sample mismatch run of one bench |
-| `make netlists`, `make logic` | the xschem netlists, and the co-simulation, gate netlist and benches of the logic |
+| `make netlists`, `make logic`, `make layout` | the xschem netlists; the co-simulation, gate netlist and benches of the logic; the drawn cell array (build/layout/cell_array.gds) |
+| `make plots` | the layout picture doc/cell_array_layout.png from the drawn array |
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 
@@ -57,9 +66,10 @@ CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 | xschem/ | leaf blocks: current_cell, cell_array, cell_driver, quadrature_divider, clock_buffer, bias_mirror, termination |
 | spice/ | levels above them (subdac_drivers, avelane) and the co-simulation wrappers |
 | rtl/ | the conversion control |
+| layout/ | the Magic Tcl script that draws the cell array, and its plot script |
 | benches/ | ngspice decks and the bench pattern source |
 | measure/ | measurements that turn a run into figures |
 | flow/ | the OpenROAD flow of the conversion control |
 | synth/ | synthesis and the gate netlist generator for the power bench |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (avelane: the whole DAC; cell_array: the drawn array), the locked limits and the pending list |
 | tests/ | unit tests, planted faults, and test inputs in tests/cases |

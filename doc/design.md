@@ -45,16 +45,16 @@ Each cell is its source with the switch pair above it, mirrored about the cell's
 
 | Block | Form | What it does |
 |---|---|---|
-| quadrature_divider | xschem | CML input buffer, AC-coupled through cap_cmim to the clock devices of two CML latches in a divide-by-two loop with rppd loads. Each latch stacks two levels above vss. About 1.2 mA at typical. |
-| clock_buffer | xschem | CML to CMOS by an NMOS pair into a PMOS mirror, then CMOS stages. Output ck drives 32 driver inputs and about 60 fF of line; tap has the polarity of ck and drives a kit sg13g2_buf_4 at the logic's clock pin. About 1 mA. |
+| quadrature_divider | xschem | CML input buffer, AC-coupled through about 670 fF of cap_cmim to the clock devices (2u/0.2u, split into separate instances) of two CML latches in a divide-by-two loop with rppd loads behind split headers. Each latch stacks two levels above vss. 2.9 mA at typical, 2.1 mA at slow, 3.5 mA at fast. |
+| clock_buffer | xschem | CML to CMOS by an NMOS pair (eight 2u/0.2u instances a side) into a PMOS mirror, then CMOS stages of 0.2 um devices. Output ck drives 32 driver inputs and about 60 fF of line; tap has the polarity of ck and drives a kit sg13g2_buf_4 at the logic's clock pin. 1.24 mA at typical, 1.64 mA at fast. |
 
 One latch changes on the rising input edge and the other on the falling edge, so adjacent phases are half an input period apart plus the difference of the two latch delays. Every device on the clock path is split into separate instances, because the kit draws each instance's length with 2 nm sigma whatever its width. Phase 0 is I, phase 1 is Q, phase 2 is the inverse of I and phase 3 the inverse of Q.
 
 ## Bias and power-down
 
-The bench pushes 100 uA into iref. While active, iref enters an input diode and is mirrored to about 1 mA, of which 900 uA flows into an 18-finger stiffening diode on vbias beside the array's 100 uA reference diode. With 2.4 pF of cap_cmim this gives vbias about 103 ohm and a 1.5 ns time constant, so the release kick (the 64 sources leaving triode return about 0.8 pC to vbias) decays within the wake budget. The stiffening branch takes its reference from iref, never from vbias, because a branch mirrored from vbias adds no conductance.
+The bench pushes 100 uA into iref. While active, iref enters an input diode and feeds two PMOS mirrors. The first (100 uA into its diode) biases vtail and the vlow follower. The second, cascoded on both its NMOS scale stage and its PMOS pair, delivers about 870 uA into a 16-finger stiffening diode on vbias beside the array's 100 uA reference diode. With 2.4 pF of cap_cmim this gives vbias about 125 ohm and a 2 ns time constant, so the release kick (the 64 sources leaving triode return about 0.8 pC to vbias) decays within the wake budget. The stiffening branch takes its reference from iref, never from vbias, because a branch mirrored from vbias adds no conductance. In the first landing that branch was a plain 0.3 um PMOS mirror whose drain sat at vbias, about 0.9 V below its source at fast and 0.5 V at slow, so channel-length modulation moved the cell current with supply and the full scale came out at 340 mV at slow and 456 mV at fast. The cascodes hold both mirror drains at matched voltages at every corner, and the static bench now gives a DAC full scale of 405, 398 and 427 mV at typical, slow and fast, against the project's row of 400 mV within 10 %.
 
-vtail is an NMOS diode of 10u/0.13u at 100 uA, the reference of the divider's tails. vlow comes from a replica of the cell (source and on switch) whose common source drives an 80u/0.13u PMOS follower, decoupled by 11.25 pF of cap_cmim. It sits one threshold above the cells' common source (0.84 V at typical) and sinks the falling gates' charge, rising about 20 mV for 100 uA.
+vtail is an NMOS diode of 10u/0.13u at 100 uA with 0.15 pF of cap_cmim, the reference of the divider's tails and the bias of its latch clock devices. vlow comes from a replica of the cell (source and on switch) whose common source drives an 80u/0.13u PMOS follower, decoupled by 11.25 pF of cap_cmim. It sits one threshold above the cells' common source (0.84 V at typical) and sinks the falling gates' charge, rising about 20 mV for 100 uA.
 
 In power-down a PMOS routes iref into the array's reference diode alone, which holds vbias within 7 mV of its active value. The divider's tails are pulled to vss with vtail. Each latch load has its own PMOS header: the one above the output that an NMOS pulls low opens in power-down, and the other stays on and holds its output at vddd, so each latch rests with one output low and one high and no path from vddd to vss. The release then starts each latch from a full imbalance rather than from its balanced point. The latch clock devices take vtail directly: a switch from vtail to their bias would have to pass 0.58 V at slow, where neither an NMOS nor a PMOS with a 1.08 V gate drive conducts. The clock buffers hold ck and tap low. In each driver, series devices cut the output stages from vddd and vlow and separate NMOS clamp gp and gn to vss, so no cell conducts and vlow keeps its charge. A keeper of about 1.7 uA (a 1 uA replica and a sub-microamp pull-up) holds vlow within about 12 mV of its active value through an unlimited sleep. The conversion control is held in reset.
 
@@ -101,6 +101,7 @@ The gate is a kit sg13g2_dllrq_1 and sg13g2_and2_2 in synthesis, because Yosys i
 | Power bench: 8 ns | 13 ns, record from 9.75 ns | The logic's gate netlist leaves reset later than the ideal model, and the run starts in power-down. |
 | Analog power-down from pd | from the logic's clock_run | clk_out must not be cut short by power-down. |
 | Switch gate drive about 0.65 V | about 0.52 V threshold with body effect | 8 um switches keep the on switch in saturation at slow. |
+| Divider at most 3 mA, each clock buffer at most 1.5 mA | 3.5 mA and 1.64 mA at fast (2.9 and 1.24 mA at typical) | The sizing for phase mismatch needs the current; the typical figures stay within the plan's power table. |
 | At most 24 devices per driver | 28 transistors | The local clock complements, the latch, the zero gate and the power-down cut-offs and clamps need them. |
 
 ## Simulation cost

@@ -70,4 +70,12 @@ The kit's device generator takes its parameters as separate words (`{*}$params`)
 
 ## Tone record started on an unsettled slot
 
-The first tone run that started from power-down gave 17.2 dB and 2 code errors at typical. The clock gate holds clk_out until the third ck0 pulse after release, so the slot that holds sample 0 came after the fixed 9 ns settling time, and that first slot also holds the balanced zero that came before sample 0. The record now skips at least that slot, counted from the first clk_out edge.
+The whole CI run of the commit that first started the tone from power-down gave 22.1, 19.0 and 23.6 dB at typical, slow and fast, with 1, 4 and 0 code errors. The clock gate holds clk_out until the third ck0 pulse after release, so the slot that holds sample 0 came after the fixed 9 ns settling time, and the first two cycles after it still carry the wake (the bias kick and the lanes leaving reset), up to 14 mV off at slow. The record now starts two cycles after the slot of sample 0, counted from the first clk_out edge, and the run is 47 ns long so that the slow corner's record fits. Measured again on that run's own waveforms, the tone gives 27.1, 26.5 and 27.2 dB with no code error. The power bench of the same run printed no power: its launch clock, clk_out from the logic's gate netlist, leaves about 0.26 ns after ck0, where the co-simulated logic has none, so the delay search (0 to 745 ps) found the neighbouring slot. The search now starts a slot before the edge, and the same waveforms give no code error and 39.5 mW.
+
+## Wake bench ran with the logic dead
+
+The wake command bench writes its own deck, and the co-simulation wrappers name their binaries by $ROOT, which signoff sets only in plain decks. ngspice took the unset name with a warning, loaded no logic and ran on. Until the analog power-down came from the logic this went unseen, because a dead logic drives every switch to zero, which is code -8, the wake bench's own code; with the power-down from the logic's clock_run the analog never woke and the run failed. The bench now copies the project's includes into its deck with $ROOT set, and a warning that a simulation binary failed to load, could not be opened or has mismatched ports fails the run. The wake figures of earlier runs did not include the logic's pipeline and are not used.
+
+## Full scale at slow in the tone record
+
+The cascoded bias branch brought the static full scale to 405, 398 and 427 mV at typical, slow and fast, but the tone record still finds 379, 340 and 412 mV. At slow the dynamic full scale is 15 % below the static one, so the cause of the first landing's low figure at slow lies mostly in the switching (settling of the gates and the common source within a slot, or the driver's slow fall at slow), not in the bias. It is not resolved; the function check's gain window (20 %) still holds it.
