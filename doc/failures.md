@@ -79,3 +79,7 @@ The wake command bench writes its own deck, and the co-simulation wrappers name 
 ## Full scale at slow in the tone record
 
 The cascoded bias branch brought the static full scale to 405, 398 and 427 mV at typical, slow and fast, but the tone record still finds 379, 340 and 412 mV. At slow the dynamic full scale is 15 % below the static one, so the cause of the first landing's low figure at slow lies mostly in the switching (settling of the gates and the common source within a slot, or the driver's slow fall at slow), not in the bias. It is not resolved; the function check's gain window (20 %) still holds it.
+
+## Planted cell-sizing fault missed once the array was drawn
+
+The cell-sizing fault patched the array's schematic, but once the whole-DAC benches simulate the drawn array's extraction, the patched schematic no longer reached any bench, and the whole CI run reported that fs_match never went from pass to fail. The slip is now in the drawing script, where such a slip would be made: cell 40 is drawn with the reference half's single finger, and the static bench at typical then gives 4.0 % of full-scale mismatch against the 1 % limit.
