@@ -14,19 +14,19 @@ The design is described in [doc/design.md](doc/design.md), the plan's review in 
 
 ## Results
 
-Every figure below comes from transistor-level simulation through `signoff`, with the cell array as its drawn layout's capacitance extraction (the "extracted array") and every other block as its schematic. "Landing run" is the whole `.ci/run` of commit 2886c2c on a clean clone; "block runs" are `signoff sim` runs of single benches on the same design before that commit, named where they differ. Limits are the specification's, or the project's own where marked.
+Every figure below comes from transistor-level simulation through `signoff`, with the cell array as its drawn layout's capacitance extraction (the "extracted array") and every other block as its schematic. "Landing run" is the whole `.ci/run` of commit 2886c2c on a clean clone, which ended SIGNOFF FAIL for reasons that the later commits address (doc/failures.md): the tone record started inside the wake transient, the power bench's delay search missed the gate netlist's clk_out delay, the wake bench ran with its logic unloaded, and the cell-sizing fault no longer reached the drawn array. Tone and power figures marked "remeasured" are the corrected measurement of commit c31fb2d applied to that run's own waveforms; the wake rows come from `signoff sim signoff/avelane.toml wake` at each corner on commit c31fb2d. The whole CI was not rerun on the final commit. Limits are the specification's, or the project's own where marked.
 
 | Row | Limit | tt | slow | fast | Source and run |
 |---|---|---|---|---|---|
-| SNDR, 0 to 1 GHz, bin 29 of 128 | at least 22 dB (stretch 24 at tt) | 27.1 dB | 26.5 dB | 27.2 dB | extracted array; landing run |
-| Code errors in the tone record | 0 | 0 | 0 | 0 | extracted array; landing run |
-| Full scale found by the tone bench | (400 mV nominal) | 379 mV | 340 mV | 412 mV | extracted array; landing run |
+| SNDR, 0 to 1 GHz, bin 29 of 128 | at least 22 dB (stretch 24 at tt) | 27.1 dB | 26.5 dB | 27.2 dB | extracted array; landing run, remeasured |
+| Code errors in the tone record | 0 | 0 | 0 | 0 | extracted array; landing run, remeasured |
+| Full scale found by the tone bench | (400 mV nominal) | 379 mV | 340 mV | 412 mV | extracted array; landing run, remeasured; the slow figure is 15 % below the static one (doc/failures.md) |
 | DAC full scale from the static steps | project: 360 to 440 mV | 404.9 mV | 398.0 mV | 427.2 mV | extracted array; landing run |
 | INL, worst sub-DAC, 20 mismatch samples | at most 0.25 LSB | 0.045 LSB | | | extracted array; landing run |
 | DNL, worst sub-DAC, 20 mismatch samples | at most 0.25 LSB | 0.022 LSB | | | extracted array; landing run |
 | Full-scale mismatch of the sub-DACs | at most 1 % | under 0.001 % | under 0.001 % | under 0.001 % | extracted array; landing run |
 | Full-scale mismatch, 20 samples | at most 1 % | worst 0.44 % | | | extracted array; landing run |
-| Full-scale mismatch of the array alone, 20 samples | at most 1 % | worst 0.26 % | | | extracted array, cell_array configuration; landing run |
+| Full-scale mismatch of the array alone, 20 samples | at most 1 % | worst 0.26 % | | | extracted array; a whole `signoff run signoff/cell_array.toml` (SIGNOFF PASS) before the landing run, which stopped before that configuration |
 | Phase spacing error | at most 5 ps | 0.09 ps | 0.28 ps | 0.21 ps | schematic; landing run |
 | Phase spacing error, 20 samples | at most 5 ps | **5.003 ps, unmet** | | | schematic; landing run |
 | Wake after 200 ns of power-down | at most 30 ns (stretch 10 ns) | see below | | | rerun pending |
@@ -34,10 +34,10 @@ Every figure below comes from transistor-level simulation through `signoff`, wit
 | First regular phase edge after that release | project: at most 1 ns | **1.80 ns** | **3.90 ns** | **1.50 ns** | extracted array; landing run; unmet, in signoff/pending |
 | Power-down current, logic leakage included | at most 20 uA at fast | see below | | | rerun pending |
 | Shortest clk_out pulse across power-down entry and release | project: at least 400 ps | see below | | | rerun pending |
-| Active power | at most 70 mW | 39.5 mW | | | extracted array with the logic as kit cells, no code error in its record; landing run |
+| Active power | at most 70 mW | 39.5 mW | | | extracted array with the logic as kit cells, no code error in its record; landing run, remeasured |
 | Driver low level above the common source | project: 400, 465, 310 mV at most | 357 mV | 464 mV | 246 mV | extracted array; landing run |
 | Driver crossing as a fraction of the swing | project: at least 0.5 | 0.58 | 0.57 | 0.57 | extracted array; landing run |
-| Array DRC errors, LVS | 0, match | 0, match | | | drawn array; landing run |
+| Array DRC errors, LVS | 0, match | 0, match | | | drawn array; the same cell_array run |
 | Model against transistors | within 1.5 dB | **no model yet** | | | |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | Icarus on the RTL; landing run |
 | Logic flow: violations, setup and hold slack | 0, at least 0 | 0, 0.000 ns, +0.049 ns | | | OpenROAD, slow and fast Liberty with 5 % derate; the setup figure is the clock-gate latch borrowing 0.05 ns at slow; landing run |
