@@ -96,7 +96,7 @@ The gate is a kit sg13g2_dllrq_1 and sg13g2_and2_2 in synthesis, because Yosys i
 |---|---|---|
 | Pipeline refills in 4 ns | 5 cycles from input register to window | The encoder needs two same-phase hops to meet setup at the slow corner. |
 | Tone record after 8 ns of settling | from 9 ns, and never before the second slot after the first clk_out edge's pipeline; the run starts in power-down and reset, both released at 0.3 ns | The longer pipeline and the clock gate hold the balanced zero until about 10 ns at typical. No bench starts a latch or the divider with `.ic`. |
-| Wake bench: 8 ns active, 200 ns of power-down, 32 ns | two benches. `wake` starts in power-down and reset, releases reset at 0.5 ns and power-down at 1 ns, holds power-down from 15 ns to 215 ns and runs 32 ns past the release. `sleep_wake` starts from the power-down operating point and runs 36 ns past its release | The two run side by side. The active part before power-down is long enough for a settled level after a start from power-down, and 32 ns after release lets any wake up to the 30 ns limit print its figure. The final level of `sleep_wake` is the last 4 ns of the run, which must also show no drift. |
+| Wake bench: 8 ns active, 200 ns of power-down, 32 ns | two benches. `wake` starts in power-down and reset, releases reset at 0.5 ns and power-down at 1 ns, holds power-down from 20 ns to 220 ns and runs 32 ns past the release. `sleep_wake` starts from the power-down operating point and runs 36 ns past its release | The two run side by side. The active part before power-down is long enough for a settled level after a start from power-down, and 32 ns after release lets any wake up to the 30 ns limit print its figure. The final level of `sleep_wake` is the last 4 ns of the run, which must also show no drift. |
 | Power-down current from the wake run | the wake run's supply current plus the logic's leakage from its gate netlist at the same corner (benches/logic_leakage.sp), both in the one command bench `wake` | The wake run co-simulates the logic, which draws no supply current there. |
 | Power bench: 8 ns | 13 ns, record from 9.75 ns | The logic's gate netlist leaves reset later than the ideal model, and the run starts in power-down. |
 | Analog power-down from pd | from the logic's clock_run | clk_out must not be cut short by power-down. |
