@@ -29,11 +29,11 @@ Every figure below comes from transistor-level simulation through `signoff`, wit
 | Full-scale mismatch of the array alone, 20 samples | at most 1 % | worst 0.26 % | | | extracted array; a whole `signoff run signoff/cell_array.toml` (SIGNOFF PASS) before the landing run, which stopped before that configuration |
 | Phase spacing error | at most 5 ps | 0.09 ps | 0.28 ps | 0.21 ps | schematic; landing run |
 | Phase spacing error, 20 samples | at most 5 ps | **5.003 ps, unmet** | | | schematic; landing run |
-| Wake after 200 ns of power-down | at most 30 ns (stretch 10 ns) | 9.7 ns | **not measured** | 8.6 ns | extracted array; wake bench rerun on commit c31fb2d; at slow that run's level before power-down at 15 ns was still settling, so power-down now starts at 20 ns (commit 500d363), which has not been run to its end |
+| Wake after 200 ns of power-down | at most 30 ns (stretch 10 ns) | 9.7 ns | 15.5 ns (stretch missed) | 8.6 ns | extracted array; wake bench reruns, tt and fast on commit c31fb2d (power-down at 15 ns), slow on commit 500d363 (power-down at 20 ns, because at 15 ns the slow corner's level was still settling from its first wake) |
 | Wake after an unlimited sleep | project: at most 30 ns | 7.7 ns | 11.8 ns | 7.4 ns | extracted array; landing run |
 | First regular phase edge after that release | project: at most 1 ns | **1.80 ns** | **3.90 ns** | **1.50 ns** | extracted array; landing run; unmet, in signoff/pending |
-| Power-down current, logic leakage included | at most 20 uA at fast | 2.0 uA (0.4 of it logic) | | 14.4 uA (5.5 of it logic) | extracted array, logic as kit cells at the same corner; the same wake reruns |
-| Shortest clk_out pulse across power-down entry and release | project: at least 400 ps | 474 ps | | 477 ps | extracted array; the same wake reruns |
+| Power-down current, logic leakage included | at most 20 uA at fast | 2.0 uA (0.4 of it logic) | 1.2 uA (0.1 of it logic) | 14.4 uA (5.5 of it logic) | extracted array, logic as kit cells at the same corner; the same wake reruns |
+| Shortest clk_out pulse across power-down entry and release | project: at least 400 ps | 474 ps | 412 ps | 477 ps | extracted array; the same wake reruns |
 | Active power | at most 70 mW | 39.5 mW | | | extracted array with the logic as kit cells, no code error in its record; landing run, remeasured |
 | Driver low level above the common source | project: 400, 465, 310 mV at most | 357 mV | 464 mV | 246 mV | extracted array; landing run |
 | Driver crossing as a fraction of the swing | project: at least 0.5 | 0.58 | 0.57 | 0.57 | extracted array; landing run |
