@@ -1,4 +1,5 @@
-# Conversion control: Icarus programs, the tone source library and the gate netlist
+# Conversion control: Icarus programs, the tone source library, and the one synthesis that gives both
+# the benches' gate netlist and the netlist that the flow routes
 
 PYTHON ?= python3
 LOGIC_RTL := rtl/conversion_control.sv
@@ -7,6 +8,7 @@ LOGIC_OUTPUTS := $(LOGIC_BUILD)/conversion_control_cosim.vvp \
 	$(LOGIC_BUILD)/conversion_control_bench.vvp \
 	$(LOGIC_BUILD)/conversion_control_reset.vvp \
 	$(LOGIC_BUILD)/tone_source.so \
+	$(LOGIC_BUILD)/conversion_control.v \
 	$(LOGIC_BUILD)/conversion_control.spice
 
 .PHONY: logic
@@ -29,7 +31,7 @@ $(LOGIC_BUILD)/tone_source.so: benches/tone_source.sv
 	mv $@.new $@
 
 # abc writes its scratch files under TMPDIR
-$(LOGIC_BUILD)/conversion_control.json: $(LOGIC_RTL) synth/conversion_control.tcl
+$(LOGIC_BUILD)/conversion_control.json $(LOGIC_BUILD)/conversion_control.v &: $(LOGIC_RTL) synth/conversion_control.tcl
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l $(LOGIC_BUILD)/synth.log -c synth/conversion_control.tcl
 

@@ -1,4 +1,4 @@
-# From the project root: make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/flow
+# From the project root, after make logic: make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/flow
 
 FLOW_FOLDER := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 PROJECT_ROOT := $(patsubst %/,%,$(dir $(FLOW_FOLDER)))
@@ -7,9 +7,10 @@ KIT_LIBERTY := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 export DESIGN_NAME = conversion_control
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/conversion_control.sv
+# The flow routes the project's one synthesis (make logic), whose gate netlist the power and wake
+# benches simulate, and skips its own.
+export SYNTH_NETLIST_FILES = $(PROJECT_ROOT)/build/logic/conversion_control.v
 export SDC_FILE = $(FLOW_FOLDER)/constraint.sdc
-export SYNTH_HDL_FRONTEND = slang
 
 # corners
 export CORNERS = slow fast

@@ -43,9 +43,10 @@ set_load 0.012 [get_ports clock_run]
 set_load 0.010 [get_ports {sw[*]}]
 
 # Code contract at the pins: the user's logic launches code on clk_out, and code is valid from
-# 0.35 ns after one rising edge of clk_out until 0.05 ns after the next.
+# 0.35 ns after one rising edge of clk_out until the next. The benches' source (benches/tone_source.sv
+# in d_cosim) changes code 12.5 ps after clk_out, so the hold side allows no delay at all.
 set_input_delay -clock clk_out -max 0.35 [get_ports {code[*]}]
-set_input_delay -clock clk_out -min 0.05 [get_ports {code[*]}]
+set_input_delay -clock clk_out -min 0.0 [get_ports {code[*]}]
 
 # Switch outputs
 # Lane k is launched on phase k and must be in the driver latches of sub-DAC k when phase k rises

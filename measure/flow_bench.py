@@ -1,10 +1,12 @@
-"""Takes the conversion control through the stock OpenROAD flow and prints its violations and slack."""
+"""Takes the conversion control's synthesised netlist through the stock OpenROAD flow and prints its
+violations and slack."""
 
 import os
 import re
 import shutil
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 from measure.table import MeasurementError, run_command
@@ -18,6 +20,9 @@ CORNERS = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 DESIGN = "ihp-sg13g2/conversion_control/base"
+# make logic writes both from one synthesis; the flow takes the Verilog (flow/config.mk).
+SYNTHESIS = ["build/logic/conversion_control.v", "build/logic/conversion_control.spice"]
+GATE_NETLIST = ROOT / SYNTHESIS[1]
 # A stalled router or timer must fail the bench rather than hold the run.
 FLOW_TIMEOUT_SECONDS = 1200
 TIMING_TIMEOUT_SECONDS = 300
@@ -28,6 +33,42 @@ CORNER_LINES = {
     "setup_slack_ns": (r"worst setup slack", NUMBER),
     "hold_slack_ns": (r"worst hold slack", NUMBER),
 }
+
+
+def verilog_cell_counts(text):
+    """Kit cells by type in a structural Verilog netlist."""
+    counts = Counter(re.findall(r"^\s*(sg13g2_\w+)\s+\S+\s*\(", text, flags=re.MULTILINE))
+    if not counts:
+        raise MeasurementError("no kit cell in the Verilog netlist")
+    return counts
+
+
+def spice_cell_counts(text):
+    """Kit cells by type in a SPICE subcircuit of kit cell instances."""
+    counts = Counter(line.split()[-1] for line in text.splitlines() if line[:1].lower() == "x")
+    if not counts:
+        raise MeasurementError("no kit cell in the SPICE netlist")
+    return counts
+
+
+def compare_cell_counts(routed, simulated):
+    """The cell count of a routed netlist whose cells match the simulated netlist's, type by type."""
+    differences = [f"{cell} {routed[cell]} routed, {simulated[cell]} simulated"
+                   for cell in sorted(set(routed) | set(simulated)) if routed[cell] != simulated[cell]]
+    if differences:
+        raise MeasurementError("the flow's netlist is not the benches' gate netlist: " + "; ".join(differences))
+    return sum(routed.values())
+
+
+def check_synthesis_current():
+    """Fails when build/logic is older than its sources, so that the flow never routes a stale netlist."""
+    try:
+        result = subprocess.run(["make", "-q", *SYNTHESIS], cwd=ROOT, capture_output=True, text=True,
+                                timeout=TIMING_TIMEOUT_SECONDS)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise MeasurementError(f"make did not finish: {error}") from None
+    if result.returncode != 0:
+        raise MeasurementError(f"{' '.join(SYNTHESIS)} missing or out of date: run make logic")
 
 
 def parse_drc_report(text):
@@ -109,9 +150,13 @@ def run_timing(folder, work, corner, liberty):
 
 
 def measure(folder):
+    check_synthesis_current()
     work = folder / "flow"
     shutil.rmtree(work, ignore_errors=True)
     run_flow(folder, work)
+    cells = compare_cell_counts(verilog_cell_counts(read_report(work / "results" / DESIGN / "1_2_yosys.v")),
+                                spice_cell_counts(read_report(GATE_NETLIST)))
+    print(f"flow bench: routes the benches' gate netlist, {cells} cells", file=sys.stderr)
     drc = parse_drc_report(read_report(work / "reports" / DESIGN / "5_route_drc.rpt"))
     corners = {corner: parse_corner_report(run_timing(folder, work, corner, liberty))
                for corner, liberty in CORNERS.items()}

@@ -10,15 +10,21 @@ hierarchy -check -top conversion_control
 synth -flatten -top conversion_control
 
 # map to the kit
-dfflibmap -liberty $liberty
-abc -liberty $liberty
+# The flow routes this netlist as it stands (flow/config.mk), so it keeps clear of the platform's
+# DONT_USE_CELLS just as the flow's own synthesis would.
+set dont_use {}
+foreach cell {sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2} {
+    lappend dont_use -dont_use $cell
+}
+dfflibmap -liberty $liberty {*}$dont_use
+abc -liberty $liberty {*}$dont_use
 opt_clean -purge
 
 # The kit has no set flip-flop, so dfflibmap keeps the balanced-zero bits in inverted reset flip-flops.
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 insbuf -buf sg13g2_buf_1 A X
 opt_clean -purge
-check -assert
+check -assert -mapped
 tee -o build/logic/synth_stat.txt stat -liberty $liberty
 
 write_verilog -noattr build/logic/conversion_control.v
