@@ -40,7 +40,7 @@ Every figure below comes from transistor-level simulation through `signoff`, wit
 | Array DRC errors, LVS | 0, match | 0, match | | | drawn array; the same cell_array run |
 | Model against transistors | within 1.5 dB | **no model yet** | | | |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | Icarus on the RTL; landing run |
-| Logic flow: violations, setup and hold slack | 0, at least 0 | 0, 0.000 ns, +0.049 ns | | | OpenROAD, slow and fast Liberty with 5 % derate; the setup figure is the clock-gate latch borrowing 0.05 ns at slow; landing run |
+| Logic flow: violations, setup and hold slack | 0, at least 0 | 0, +0.061 ns, +0.050 ns | | | OpenROAD, slow and fast Liberty with 5 % derate, routing the project's own synthesis; `signoff sim signoff/avelane.toml logic flow` on commit ecda92e |
 
 Unmet rows and unbuilt parts are listed in `signoff/pending`, each with its reason.
 
@@ -70,6 +70,6 @@ CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 | benches/ | ngspice decks and the bench pattern source |
 | measure/ | measurements that turn a run into figures |
 | flow/ | the OpenROAD flow of the conversion control |
-| synth/ | synthesis and the gate netlist generator for the power bench |
+| synth/ | the one synthesis of the logic, which the flow routes, and the gate netlist generator for the power and wake benches |
 | signoff/ | the configurations (avelane: the whole DAC; cell_array: the drawn array), the locked limits and the pending list |
 | tests/ | unit tests, planted faults, and test inputs in tests/cases |

@@ -80,12 +80,14 @@ Times count from the input register on phase 0. Reset and power-down clear every
 | pd falls | first pulse on the third ck0 rising edge | rises at once; the analog restarts |
 | rst_n falls | falls at once | falls at once if pd is high |
 
-The gate is a kit sg13g2_dllrq_1 and sg13g2_and2_2 in synthesis, because Yosys infers no latch with an asynchronous clear. The flow times it with a setup and hold data check on the AND, and the latch borrows about 0.05 ns at slow, where its path ends at 0.000 ns of slack.
+The gate is a kit sg13g2_dllrq_1 and sg13g2_and2_2 in synthesis, because Yosys infers no latch with an asynchronous clear. The flow times it with a setup and hold data check on the AND; in the flow run of commit ecda92e (`signoff sim signoff/avelane.toml flow`) that check ends at +0.06 ns at slow with no time borrowed by the latch.
+
+The flow routes the netlist of the project's own synthesis (synth/conversion_control.tcl, `make logic`), and the power and wake benches simulate that same netlist as kit cells; the flow bench fails if the cells it routed differ from those of the benches' netlist.
 
 | Port contract at the pins (flow constraints) | Value |
 |---|---|
 | code valid after a clk_out rising edge | from 0.35 ns |
-| code held after the next clk_out rising edge | until 0.05 ns |
+| code held after the next clk_out rising edge | until that edge (the benches' source changes code 12.5 ps after it) |
 | load on clk_out | 20 fF |
 | clock_run | asynchronous, not timed (a false path), one kit inverter as load |
 | sw outputs, against the driver latch's closing edge | 0.10 ns before it (max), 0.05 ns after it (min) |
