@@ -9,8 +9,9 @@ BENCH ?= tone
 CORNER ?= tt
 
 include logic.mk
+include model.mk
 
-.PHONY: all netlists logic layout plots sim mismatch test unit check clean
+.PHONY: all netlists logic layout plots datasheet sim mismatch test unit check clean
 
 all: netlists logic layout
 
@@ -32,6 +33,13 @@ plots: doc/cell_array_layout.png
 
 doc/cell_array_layout.png: build/layout/cell_array.gds layout/plot_layout.py
 	$${PYTHON_EXE:-python3} layout/plot_layout.py $< $@ 1000
+
+# datasheet table and curves from a whole signoff run, e.g.
+# make datasheet RUN=build/signoff/avelane RUN_NAME="the whole signoff run of commit abc1234"
+datasheet:
+	@test -n "$(RUN)" -a -n "$(RUN_NAME)" || { echo "datasheet needs RUN=folder and RUN_NAME=words"; exit 1; }
+	$(PYTHON) doc/datasheet_table.py $(RUN) "$(RUN_NAME)"
+	$(PYTHON) doc/plots.py $(RUN)
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0

@@ -137,3 +137,23 @@ otherwise. Rows 17 to 24 come from the review of the first landing.
      - minor
      - The search reaches 745 ps, a whole slot past the slowest case; a shift of one slot leaves 98 % of the tone's variance in the fit and two slots reverse its sign, so a misaligned record fails rather than passes.
      - tone at every corner; tests/test_tone_measure.py with delays of 600 to 745 ps.
+   * - 25
+     - At the crossed corners the static full scale reached 345 mV (ss, 0 C, passives bcs) and 484 mV (ff, 85 C, passives wcs), because the cell current followed the bench reference while the load follows rsil.
+     - serious
+     - The bias mirror's scale pair is degenerated with rsil against rppd, so the cell current falls as rsil rises (doc/design.md, 'Bias and power-down').
+     - static at the three locked and five crossed corners, outside CI: 366 to 429 mV (doc/failures.md).
+   * - 26
+     - At ss and 85 C the tone record began inside the wake (one code error), and at ss with bcs passives the run could not hold the record.
+     - serious
+     - The record starts at 18 ns in a 53 ns run; the project row function_hot runs the tone at the slow corner at 85 C.
+     - tone, function_hot in CI.
+   * - 27
+     - The gate netlist that the power and wake benches simulate and the netlist that the flow routed came from two syntheses.
+     - minor
+     - The flow routes the project's one synthesis, and the flow bench fails when the routed cells differ from the benches' netlist.
+     - flow: 306 cells, no violation, +0.061 ns setup and +0.050 ns hold at the slow and fast corners.
+   * - 28
+     - The model must see what the transistors lose in switching (plan review row 10).
+     - serious
+     - The model's block runs take the switched cell's delays, edge, glitch charge and clock feedthrough from one sub-DAC's drivers at each corner, and the model runs the conversion RTL itself.
+     - tone: model_error_db at every corner (README).

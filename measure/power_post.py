@@ -2,7 +2,7 @@ import os
 
 from .power import power_figures
 from .table import MeasurementError, emit, read_table, run_folder, run_post
-from .tone_post import LATENCY_CYCLES
+from .tone import LATENCY_CYCLES
 
 # Release from power-down at 0.3 ns, the divider's start, the clock gate's two synchroniser cycles and
 # the pipeline put the slot after sample 0 near 9.65 ns at typical.

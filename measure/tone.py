@@ -8,8 +8,13 @@ from .slots import best_delay, code_errors, full_scale_volts, mid_slot_levels
 from .spectrum import resample, sndr_db
 from .table import MeasurementError
 
-# The pipeline and the clock gate hold the balanced zero until about 9.7 ns at typical.
-SETTLE = 9e-9
+# Cycles from the first rising edge of clk_out, on which the bench source launches samples 0 to 3, to
+# the slot that holds sample 0. The run starts in power-down with clk_out low.
+LATENCY_CYCLES = 6
+# The wake from the release at 0.3 ns lasts up to 15.3 ns at the crossed corners (ss at 0 C with the
+# passives at bcs, where the divider starts after 8 ns), so the record starts at 18 ns. The run ends at
+# 53 ns, which holds the record up to the last delay searched when sample 0 comes as late as 18.5 ns.
+SETTLE = 18e-9
 # Output delays from the phase edge at the clock buffer: 180 ps at fast, 245 ps at typical, 440 ps at slow.
 # The search reaches a whole slot past the slowest. The tone's codes decide the slot: one slot either way
 # leaves 98% of their variance in the fit, two slots 9% with the sign reversed. power.py sizes its record
@@ -45,7 +50,7 @@ def record_slots(time, value, clock, vdd, latency_cycles, settle, count, least_s
     return levels, steps, start, delay
 
 
-def tone_figures(time, value, clock, vdd, latency_cycles, settle=SETTLE):
+def tone_figures(time, value, clock, vdd, latency_cycles=LATENCY_CYCLES, settle=SETTLE):
     """SNDR, code errors and full scale of one 128-sample record taken from settle on."""
     levels, steps, start, delay = record_slots(time, value, clock, vdd, latency_cycles, settle, SAMPLES,
                                                least_skip=START_SLOTS)

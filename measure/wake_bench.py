@@ -53,13 +53,10 @@ def inline_includes(text):
     return "\n".join(lines) + "\n"
 
 
-def compose(body_path, folder, options):
-    """The bench deck with the corner's header, the configuration's cells and the kit's standard cells."""
+def compose_deck(body_path, folder, options):
+    """The deck with the corner's header, the configuration's cells, the kit's standard cells and options."""
     body = inline_includes((ROOT / body_path).read_text())
     title, rest = body.split("\n", 1)
-    stop = re.search(r"^tran\s+\S+\s+(\S+)", rest, re.MULTILINE)
-    if not stop:
-        raise MeasurementError(f"{body_path} has no tran line")
     lines = [title]
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         path = os.environ.get(variable)
@@ -70,11 +67,20 @@ def compose(body_path, folder, options):
               f".options {options}", rest]
     deck = folder / Path(body_path).name
     deck.write_text("\n".join(lines))
+    return deck
+
+
+def compose(body_path, folder, options):
+    """The transient deck and its stop time."""
+    deck = compose_deck(body_path, folder, options)
+    stop = re.search(r"^tran\s+\S+\s+(\S+)", deck.read_text(), re.MULTILINE)
+    if not stop:
+        raise MeasurementError(f"{body_path} has no tran line")
     return deck, float(stop[1].replace("n", "e-9").replace("p", "e-12"))
 
 
-def simulate(deck, stop, table_name, names):
-    """Runs one deck in batch; a crash, an error line or a run cut short fails the bench."""
+def run_ngspice(deck):
+    """Runs one deck in batch; a crash or an error line fails the bench."""
     log = deck.with_suffix(".log")
     # the kit's .spiceinit finds its device libraries through PDK_ROOT and PDK
     environment = dict(os.environ, PDK_ROOT=str(kit_file().parent), PDK="ihp-sg13g2")
@@ -88,6 +94,11 @@ def simulate(deck, stop, table_name, names):
                              line, re.IGNORECASE)]
     if problems:
         raise MeasurementError(f"{deck.name}: {problems[0].strip()}")
+
+
+def simulate(deck, stop, table_name, names):
+    """Runs one transient deck; a run cut short fails the bench too."""
+    run_ngspice(deck)
     table = read_table(deck.parent / table_name, names)
     if table["time"][-1] < stop * (1 - 1e-6):
         raise MeasurementError(f"{deck.name} stopped at {table['time'][-1]:.4g} s of {stop:.4g} s")

@@ -29,7 +29,7 @@ T {reference input} -460 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -250 0 0 {name=Minput l=0.72u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -280 0 1 {name=l9 lab=iref}
 C {lab_pin.sym} -420 -250 0 0 {name=l10 lab=iref}
-C {lab_pin.sym} -380 -220 0 1 {name=l11 lab=input_tail}
+C {lab_pin.sym} -380 -220 0 1 {name=l11 lab=input_source}
 C {lab_pin.sym} -380 -250 0 1 {name=l12 lab=vss}
 T {one cell-source finger; takes iref while active} -310 -275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -100 0 0 {name=Minput_switch l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -41,7 +41,7 @@ T {cuts the input diode in power-down; 16 mV drop at 100 uA} -310 -125 0 0 0.2 0
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 50 0 0 {name=Mscale l=0.72u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 20 0 1 {name=l17 lab=pmos_gate}
 C {lab_pin.sym} -420 50 0 0 {name=l18 lab=iref}
-C {lab_pin.sym} -380 80 0 1 {name=l19 lab=scale_tail}
+C {lab_pin.sym} -380 80 0 1 {name=l19 lab=scale_source}
 C {lab_pin.sym} -380 50 0 1 {name=l20 lab=vss}
 T {one input finger: 100 uA into the PMOS diode} -310 25 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=Mscale_switch l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -196,10 +196,10 @@ T {branch mirror: cascoded, off in power-down} 3940 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -650 0 0 {name=Mbranch_scale l=0.72u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 -680 0 1 {name=l99 lab=branch_scale_drain}
 C {lab_pin.sym} 3980 -650 0 0 {name=l100 lab=iref}
-C {lab_pin.sym} 4020 -620 0 1 {name=l101 lab=branch_scale_tail}
+C {lab_pin.sym} 4020 -620 0 1 {name=l101 lab=branch_scale_source}
 C {lab_pin.sym} 4020 -650 0 1 {name=l102 lab=vss}
-T {two input fingers: 200 uA, enough to slew the branch gate
-line in about 1 ns} 4090 -675 0 0 0.2 0.2 {}
+T {two input fingers: 200 uA at typical, enough to slew the
+branch gate line in about 1 ns; degenerated, see Rbranch_track} 4090 -675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -500 0 0 {name=Mbranch_scale_switch l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 -530 0 1 {name=l103 lab=branch_scale_tail}
 C {lab_pin.sym} 3980 -500 0 0 {name=l104 lab=pd_n}
@@ -293,7 +293,7 @@ T {about 4 x the cascodes' density: the mirror devices get
 C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -350 0 0 {name=Mpmos_cascode_sink l=0.72u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5220 -380 0 1 {name=l155 lab=pmos_cascode_gate}
 C {lab_pin.sym} 5180 -350 0 0 {name=l156 lab=iref}
-C {lab_pin.sym} 5220 -320 0 1 {name=l157 lab=pmos_cascode_tail}
+C {lab_pin.sym} 5220 -320 0 1 {name=l157 lab=sink_source}
 C {lab_pin.sym} 5220 -350 0 1 {name=l158 lab=vss}
 T {50 uA, so the gate comes back within 1 ns after the cascode
 sources rise on release and kick it up} 5290 -375 0 0 0.2 0.2 {}
@@ -314,3 +314,32 @@ T {Both legs of the branch mirror see the same cascode gate at
 the same density, so the mirror devices sit at the same
 drain voltage at every corner and the ratio does not move
 with the supply.} 5140 60 0 0 0.2 0.2 {}
+T {scale mirror degeneration} 6240 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 6300 -650 0 0 {name=Rinput w=1e-6 l=5.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6300 -680 0 1 {name=l167 lab=input_source}
+C {lab_pin.sym} 6300 -620 0 1 {name=l168 lab=input_tail}
+T {1.4 kohm: 0.14 V at 100 uA, far above the pair's 2 mV Vgs
+sigma, and still 0.2 V across the scale device at slow} 6370 -675 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6300 -500 0 0 {name=Rscale w=1e-6 l=5.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6300 -530 0 1 {name=l169 lab=scale_source}
+C {lab_pin.sym} 6300 -470 0 1 {name=l170 lab=scale_tail}
+T {as Rinput, so vtail and vlow keep their 100 uA} 6370 -525 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 6300 -350 0 0 {name=Rbranch_track w=1e-6 l=56.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6300 -380 0 1 {name=l171 lab=branch_scale_source}
+C {lab_pin.sym} 6300 -320 0 1 {name=l172 lab=branch_scale_middle}
+T {400 ohm of rsil, 65 % of the scale pair's degeneration: the
+cell current falls as the termination's rsil rises} 6370 -375 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6300 -200 0 0 {name=Rbranch_fixed w=2e-6 l=1.415e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6300 -230 0 1 {name=l173 lab=branch_scale_middle}
+C {lab_pin.sym} 6300 -170 0 1 {name=l174 lab=branch_scale_tail}
+T {216 ohm of rppd. The pair's 616 ohm, below Rinput / 2,
+sets 417 mV of full scale at typical} 6370 -225 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6300 -50 0 0 {name=Rsink w=1e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6300 -80 0 1 {name=l175 lab=sink_source}
+C {lab_pin.sym} 6300 -20 0 1 {name=l176 lab=pmos_cascode_tail}
+T {Rinput x 6 / 4.5, so the sink keeps its current} 6370 -75 0 0 0.2 0.2 {}
+T {The load side sees rsil || 50 ohm, which moves half as much
+as rsil. All-rsil degeneration overcorrects: it left the fast
+corners at 85 C 10 to 13 % low. The rppd in Rinput also takes
+back part of the sheet tracking, because rppd and rsil share
+the corner.} 6240 60 0 0 0.2 0.2 {}

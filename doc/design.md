@@ -52,7 +52,9 @@ One latch changes on the rising input edge and the other on the falling edge, so
 
 ## Bias and power-down
 
-The bench pushes 100 uA into iref. While active, iref enters an input diode and feeds two PMOS mirrors. The first (100 uA into its diode) biases vtail and the vlow follower. The second, cascoded on both its NMOS scale stage and its PMOS pair, delivers about 870 uA into a 16-finger stiffening diode on vbias beside the array's 100 uA reference diode. With 2.4 pF of cap_cmim this gives vbias about 125 ohm and a 2 ns time constant, so the release kick (the 64 sources leaving triode return about 0.8 pC to vbias) decays within the wake budget. The stiffening branch takes its reference from iref, never from vbias, because a branch mirrored from vbias adds no conductance. In the first landing that branch was a plain 0.3 um PMOS mirror whose drain sat at vbias, about 0.9 V below its source at fast and 0.5 V at slow, so channel-length modulation moved the cell current with supply and the full scale came out at 340 mV at slow and 456 mV at fast. The cascodes hold both mirror drains at matched voltages at every corner, and the static bench now gives a DAC full scale of 405, 398 and 427 mV at typical, slow and fast, against the project's row of 400 mV within 10 %.
+The bench pushes 100 uA into iref. While active, iref enters an input diode and feeds two PMOS mirrors. The first (100 uA into its diode) biases vtail and the vlow follower. The second, cascoded on both its NMOS scale stage and its PMOS pair, delivers about 870 uA into a 16-finger stiffening diode on vbias beside the array's 100 uA reference diode. This gives vbias about 125 ohm, which with the cells' 14 pF of gate capacitance and 2.4 pF of cap_cmim makes a time constant of about 2 ns, so the release kick (the 64 sources leaving triode return about 0.8 pC to vbias) decays within the wake budget. The stiffening branch takes its reference from iref, never from vbias, because a branch mirrored from vbias adds no conductance. In the first landing that branch was a plain 0.3 um PMOS mirror whose drain sat at vbias, about 0.9 V below its source at fast and 0.5 V at slow, so channel-length modulation moved the cell current with supply and the full scale came out at 340 mV at slow and 456 mV at fast. The cascodes hold both mirror drains at matched voltages at every corner.
+
+Each output side sees its rsil termination in parallel with the 50 ohm load, and rsil moves with its sheet corner (6.02 to 7.98 ohm/sq) and by 3100 ppm/K, so a cell current fixed by the bench reference leaves the full scale 12 % low to 15 % high across the crossed corners. The NMOS scale pair that sets the stiffening branch is therefore degenerated: 1.4 kohm of rppd under its input device (0.14 V at 100 uA, far above the pair's Vgs mismatch) against 400 ohm of rsil and 216 ohm of rppd under the branch's scale device. The branch current, and with it the cell current, falls as rsil rises. All-rsil degeneration overcorrects, because the load side moves half as much as rsil; the rppd shares the corner's sheet shift, which takes back part of the tracking. The static bench gives a DAC full scale of 417, 429 and 397 mV at typical, slow and fast and 366 to 427 mV at the five crossed corners (doc/failures.md), against the project's row of 400 mV within 10 %. What remains is the cell current's own dependence on supply, ff at 1.08 V against 1.32 V, which no resistor ratio removes.
 
 vtail is an NMOS diode of 10u/0.13u at 100 uA with 0.15 pF of cap_cmim, the reference of the divider's tails and the bias of its latch clock devices. vlow comes from a replica of the cell (source and on switch) whose common source drives an 80u/0.13u PMOS follower, decoupled by 11.25 pF of cap_cmim. It sits one threshold above the cells' common source (0.84 V at typical) and sinks the falling gates' charge, rising about 20 mV for 100 uA.
 
@@ -92,12 +94,53 @@ The flow routes the netlist of the project's own synthesis (synth/conversion_con
 | clock_run | asynchronous, not timed (a false path), one kit inverter as load |
 | sw outputs, against the driver latch's closing edge | 0.10 ns before it (max), 0.05 ns after it (min) |
 
+## Crossed corners
+
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges, on the design of commit c4eeef7 (before the full-scale fix below) with the extracted array (scratch configurations that add these corners to signoff/avelane.toml and signoff/cell_array.toml; `signoff sim ... --corner NAME`). The tone was added where the static full scale moved most.
+
+| Figure | ss, 1.08 V, 85 C | ff, 1.08 V, 85 C | ff, 1.32 V, 0 C | ss, 1.08 V, 0 C, passives bcs | ff, 1.32 V, 85 C, passives wcs |
+|---|---|---|---|---|---|
+| static: DAC full scale (mV; project row 360 to 440) | **451.4** | 402.0 | 381.1 | **345.1** | **484.2** |
+| static: worst INL, DNL (LSB) | 0.0007, 0.0004 | 0.001, 0.0008 | 0.0002, 0.0001 | 0.003, 0.003 | 0.0007, 0.0004 |
+| array alone: full scale (mA), fs mismatch | 6.66, under 0.001 % | 6.91, under 0.001 % | 8.76, under 0.001 % | 7.04, under 0.001 % | 8.74, under 0.001 % |
+| phases: spacing error (ps) | 0.14 | 0.18 | 0.09 | 0.10 | 0.28 |
+| phases: divider, one clock buffer (mA) | 2.00, 0.93 | 2.58, 1.16 | **3.79**, **1.69** | 2.09, 1.02 | **3.49**, **1.52** |
+| driver: low level above the common source (mV) | 413 | 262 | 307 | 460 | 249 |
+| driver: crossing fraction, truth errors | 0.57, 0 | 0.59, 0 | 0.57, 0 | 0.57, 0 | 0.57, 0 |
+| sleep_wake: wake (ns; at most 30) | 13.3 | 10.2 | 7.1 | 15.3 | 8.4 |
+| sleep_wake: first regular phase edge (ns; project goal 1) | **4.71** | **3.58** | 0.97 | **8.12** | **1.03** |
+| tone, record from 9 ns in a 47 ns run: SNDR, code errors, full scale | 26.4 dB, **1**, 369 mV | | | record did not fit the run | 27.3 dB, 0, 463 mV |
+| tone, record from 18 ns in a 56 ns run: SNDR, code errors, full scale | 26.5 dB, 0, 368 mV | | | 26.2 dB, **128**, **292 mV** | |
+
+What failed, and what was done:
+
+- The full scale followed the rsil termination, 345 to 484 mV. The bias mirror's scale pair now tracks rsil (see 'Bias and power-down'), which gives 420, 366, 406, 379 and 427 mV at these five corners in the same order as the table, all within the project's 10 % row. The full scale is not kept as a CI row at the crossed corners, because the passive crossings are no corner of the configuration; the table's figures were made once, with `signoff sim` on the same scratch configuration.
+- The tone at ss and 85 C had one code error, 0.25 LSB off in the record's sixth slot at 15.3 ns: the divider starts 4.7 ns after release there, and the record began before the wake had settled. The record now starts at 18 ns and the run lasts 53 ns; the project row function_hot keeps this case in CI (the tone at the slow corner at 85 C).
+- At ss with the passives at bcs the divider starts 8.1 ns after release, so the 47 ns tone run could not hold the record; in the longer run the output converts (26.2 dB) but its full scale is 292 mV, 27 % low, which is outside the measurement's 20 % gain window, so every slot counts as a code error. The static full scale there is 345 mV; the rest is the dynamic loss at ss (340 against 398 mV at the locked slow corner), whose cause in the switching is not found yet. This case is listed in signoff/pending.
+- The divider's start after an unlimited sleep is slower at ss and 85 C (4.7 ns) and at ss with bcs passives (8.1 ns) than at the locked slow corner (3.9 ns); it stays pending with the clock_start row.
+- The divider and clock buffers draw up to 3.79 and 1.69 mA at ff, 1.32 V and 0 C, over the plan's 3 and 1.5 mA.
+
+## Real-number model
+
+The model (model/, SystemVerilog with real numbers, run in Icarus) is built from the same blocks as the chip and runs the conversion control RTL itself, so codes reach it as they reach the transistors. Its equations:
+
+| Block | File | Equation |
+|---|---|---|
+| phases | model/phase_clock.sv | ck_k rises at t0 + phase_rise_k + n x 1 ns and falls at t0 + phase_fall_k + n x 1 ns, t0 = release + clock_start |
+| cells and drivers | model/subdac.sv | cell k carries I_k x b(t), b(t) = 1 - (1 - bias_start_fraction) exp(-(t - release) / bias_tau); the driver latch follows sw while ck_(k+2) is high; while ck_k is high the cells follow the latch, and while it is low they return to the balanced zero |
+| switched pulse | model/subdac.sv | each moved cell ramps over edge / 0.8 centred on_delay after ck's rise or off_delay after its fall, with glitch charge per moved cell and feedthrough charge per clock edge on the same centre |
+| output | model/output_load.sv | per side R = termination parallel 50 ohm and C = output capacitance + 0.3 pF; v_side = vdd - R I_side through the pole, integrated exactly per step; vdiff = v_outp - v_outn |
+
+Its parameters come from block runs at the corner that signoff sets, in the same command as the model (measure/model_blocks.py): a DC run of the bias mirror with the extracted array and the termination gives each of the 64 cell currents, the termination's resistance and, from an AC run, each side's capacitance; one sub-DAC's drivers clocked by two clock buffers give the switched cell's delays, edge, glitch and feedthrough (the cell current is deconvolved from vdiff through the model's own pole); the divider and the four clock buffers released from power-down give the phase edges and the clock start; the bias mirror with its array released from power-down gives the recovery of the cell current. The tone bench runs these and the model on the transistor tone's stimulus and prints model_sndr_db and model_error_db beside the transistor SNDR; the model bench prints the model's full scale per sub-DAC, from which the project's rows model_fs_match and model_full_scale are judged. The planted cell-sizing fault reaches the model through the extracted array's cell currents.
+
+Long records run on the model alone as make targets: `make model-spectrum PARAMETERS=FILE` (4096-sample records, one tone at a time across the band) and `make model-burst PARAMETERS=FILE` (four bursts of 256 samples with 50 ns of power-down between them). FILE is the model_parameters.json that the model or tone bench leaves in its run folder. Their results from the parameters of `signoff sim signoff/avelane.toml model --corner tt` are in the datasheet.
+
 ## Departures from the plan
 
 | Plan | Built | Reason |
 |---|---|---|
 | Pipeline refills in 4 ns | 5 cycles from input register to window | The encoder needs two same-phase hops to meet setup at the slow corner. |
-| Tone record after 8 ns of settling | from 9 ns, and never before the second slot after the first clk_out edge's pipeline; the run starts in power-down and reset, both released at 0.3 ns | The longer pipeline and the clock gate hold the balanced zero until about 10 ns at typical. No bench starts a latch or the divider with `.ic`. |
+| Tone record after 8 ns of settling | from 18 ns, and never before the eighth slot after sample 0; the run starts in power-down and reset, both released at 0.3 ns, and lasts 56 ns | The longer pipeline and the clock gate hold the balanced zero until about 10 ns at typical, and at the crossed corners the divider starts up to 8 ns after release and the output settles by 15.3 ns. No bench starts a latch or the divider with `.ic`. |
 | Wake bench: 8 ns active, 200 ns of power-down, 32 ns | two benches. `wake` starts in power-down and reset, releases reset at 0.5 ns and power-down at 1 ns, holds power-down from 20 ns to 220 ns and runs 32 ns past the release. `sleep_wake` starts from the power-down operating point and runs 36 ns past its release | The two run side by side. The active part before power-down is long enough for a settled level after a start from power-down, and 32 ns after release lets any wake up to the 30 ns limit print its figure. The final level of `sleep_wake` is the last 4 ns of the run, which must also show no drift. |
 | Power-down current from the wake run | the wake run's supply current plus the logic's leakage from its gate netlist at the same corner (benches/logic_leakage.sp), both in the one command bench `wake` | The wake run co-simulates the logic, which draws no supply current there. |
 | Power bench: 8 ns | 13 ns, record from 9.75 ns | The logic's gate netlist leaves reset later than the ideal model, and the run starts in power-down. |
