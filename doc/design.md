@@ -116,7 +116,7 @@ What failed, and what was done:
 
 - The full scale followed the rsil termination, 345 to 484 mV. The bias mirror's scale pair now tracks rsil (see 'Bias and power-down'), which gives 420, 366, 406, 379 and 427 mV at these five corners in the same order as the table, all within the project's 10 % row. The full scale is not kept as a CI row at the crossed corners, because the passive crossings are no corner of the configuration; the table's figures were made once, with `signoff sim` on the same scratch configuration.
 - The tone at ss and 85 C had one code error, 0.25 LSB off in the record's sixth slot at 15.3 ns: the divider starts 4.7 ns after release there, and the record began before the wake had settled. The record now starts at 18 ns and the run lasts 53 ns; the project row function_hot keeps this case in CI (the tone at the slow corner at 85 C).
-- At ss with the passives at bcs the divider starts 8.1 ns after release, so the 47 ns tone run could not hold the record; in the longer run the output converts (26.2 dB) but its full scale is 292 mV, 27 % low, which is outside the measurement's 20 % gain window, so every slot counts as a code error. The static full scale there is 345 mV; the rest is the dynamic loss at ss (340 against 398 mV at the locked slow corner), whose cause in the switching is not found yet. This case is listed in signoff/pending.
+- At ss with the passives at bcs the divider starts 8.1 ns after release, so the 47 ns tone run could not hold the record; in the longer run the output converts (26.2 dB) but its full scale is 292 mV, 27 % low, which is outside the measurement's 20 % gain window, so every slot counts as a code error. The static full scale there was 345 mV; the rest is the dynamic loss at ss (340 against 398 mV at the locked slow corner before the full-scale tracking), whose cause in the switching is not found yet. With the full-scale tracking the static full scale there is 379 mV and the tone finds 319.7 mV, still 0.1 % outside the window (tone at that corner on commit cf1bcbf's design, outside CI). This case is listed in signoff/pending.
 - The divider's start after an unlimited sleep is slower at ss and 85 C (4.7 ns) and at ss with bcs passives (8.1 ns) than at the locked slow corner (3.9 ns); it stays pending with the clock_start row.
 - The divider and clock buffers draw up to 3.79 and 1.69 mA at ff, 1.32 V and 0 C, over the plan's 3 and 1.5 mA.
 
