@@ -60,7 +60,7 @@ def limit_text(row):
 
 
 def number(value):
-    return f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
+    return f"{value:.4g}" if abs(value) < 10000 else f"{value:.0f}"
 
 
 def corner_cells(row, found):
@@ -88,12 +88,18 @@ def met(row, found):
 
 def table(folder, run):
     values = read_values(folder)
-    lines = [f"Figures from {run}. A mismatch row gives least / mean / greatest of its samples at typical.", "",
+    lines = [f"Figures from {run}. A mismatch row gives least / mean / greatest of its samples at typical. "
+             "'schematic, extracted array' means every block as its schematic with the cell array as its drawn "
+             "layout's extraction.", "",
              "| Parameter | Limit | tt | slow | fast | Status | Source |", "|---" * 7 + "|"]
     for row in rows():
         found = values.get(row["name"], [])
         bench = row["figure"].split(".")[0]
-        source = "model" if row["figure"].split(".")[1].startswith("model") else SOURCES.get(bench, TRANSISTORS)
+        figure = row["figure"].split(".")[1]
+        if figure.startswith("model"):
+            source = "model against " + TRANSISTORS
+        else:
+            source = SOURCES.get(bench, TRANSISTORS)
         status = met(row, found) + (" (stretch)" if row.get("stretch") else "")
         about = row.get("about", row["name"]).replace("|", "\\|")
         lines.append("| " + " | ".join([about, limit_text(row), *corner_cells(row, found), status, source]) + " |")

@@ -33,7 +33,7 @@ def run(folder, bench, where):
 
 
 def samples(folder, bench):
-    found = sorted((Path(folder) / "spec" / bench).glob("tt sample *"), key=lambda path: int(path.name.split()[-1]))
+    found = sorted((Path(folder) / "spec" / bench).glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
     if not found:
         raise SystemExit(f"no mismatch samples of {bench} in {folder}")
     return found
@@ -75,7 +75,7 @@ def plot_linearity(folder, output):
     for subdac, (errors, steps, _) in enumerate(results):
         top.plot(CODES, errors, "o-", markersize=3, label=f"sub-DAC {subdac}")
         bottom.plot(CODES[1:] - 0.5, steps, "o-", markersize=3)
-    top.set(ylabel="INL (LSB)", title=f"INL and DNL of the worst of the mismatch samples ({name}), typical")
+    top.set(ylabel="INL (LSB)", title=f"INL and DNL, worst mismatch sample ({name.replace('_', ' ')}), typical")
     bottom.set(xlabel="code", ylabel="DNL (LSB)")
     top.legend(fontsize=7, ncol=4)
     figure.tight_layout()

@@ -66,7 +66,7 @@ def test_table_goes_between_the_markers(tmp_path):
     assert text.startswith("head\n<!-- table start -->\nFigures from run X.")
     assert "stale table" not in text and text.endswith("<!-- table end -->\ntail\n")
     line = next(line for line in text.splitlines() if line.startswith("| SNDR in 0 to 1 GHz"))
-    assert "| 27 | 26.5 |  | met |" in line
+    assert "| 27.04 | 26.5 |  | met |" in line
 
 
 def test_sheet_without_markers_fails(tmp_path):

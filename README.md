@@ -14,35 +14,35 @@ The design is described in [doc/design.md](doc/design.md), the plan's review in 
 
 ## Results
 
-Every figure below comes from transistor-level simulation through `signoff`, with the cell array as its drawn layout's capacitance extraction (the "extracted array") and every other block as its schematic. "Landing run" is the whole `.ci/run` of commit 2886c2c on a clean clone, which ended SIGNOFF FAIL for reasons that the later commits address (doc/failures.md): the tone record started inside the wake transient, the power bench's delay search missed the gate netlist's clk_out delay, the wake bench ran with its logic unloaded, and the cell-sizing fault no longer reached the drawn array. Tone and power figures marked "remeasured" are the corrected measurement of commit c31fb2d applied to that run's own waveforms; the wake rows come from `signoff sim signoff/avelane.toml wake` at each corner on commit c31fb2d, as marked. The whole CI was not rerun on the final commit. Limits are the specification's, or the project's own where marked.
+The figures below come from the whole `.ci/run` of commit d7480a1 on a clean clone (the "CI run"), which ended SIGNOFF OPEN for signoff/avelane.toml (every failure on the pending list; the four planted faults caught) and SIGNOFF PASS for signoff/cell_array.toml. Every figure is from transistor-level simulation through `signoff`, with the cell array as its drawn layout's capacitance extraction (the "extracted array") and every other block as its schematic, except where the source says model, RTL or routed logic. The datasheet (doc/datasheet.md) holds the whole table of electrical characteristics from the same run, written by doc/datasheet_table.py, with its curves. Limits are the specification's, or the project's own where marked.
 
-| Row | Limit | tt | slow | fast | Source and run |
+| Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| SNDR, 0 to 1 GHz, bin 29 of 128 | at least 22 dB (stretch 24 at tt) | 27.1 dB | 26.5 dB | 27.2 dB | extracted array; landing run, remeasured |
-| Code errors in the tone record | 0 | 0 | 0 | 0 | extracted array; landing run, remeasured |
-| Full scale found by the tone bench | (400 mV nominal) | 379 mV | 340 mV | 412 mV | extracted array; landing run, remeasured; the slow figure is 15 % below the static one (doc/failures.md) |
-| DAC full scale from the static steps | project: 360 to 440 mV | 404.9 mV | 398.0 mV | 427.2 mV | extracted array; landing run |
-| INL, worst sub-DAC, 20 mismatch samples | at most 0.25 LSB | 0.045 LSB | | | extracted array; landing run |
-| DNL, worst sub-DAC, 20 mismatch samples | at most 0.25 LSB | 0.022 LSB | | | extracted array; landing run |
-| Full-scale mismatch of the sub-DACs | at most 1 % | under 0.001 % | under 0.001 % | under 0.001 % | extracted array; landing run |
-| Full-scale mismatch, 20 samples | at most 1 % | worst 0.44 % | | | extracted array; landing run |
-| Full-scale mismatch of the array alone, 20 samples | at most 1 % | worst 0.26 % | | | extracted array; a whole `signoff run signoff/cell_array.toml` (SIGNOFF PASS) before the landing run, which stopped before that configuration |
-| Phase spacing error | at most 5 ps | 0.09 ps | 0.28 ps | 0.21 ps | schematic; landing run |
-| Phase spacing error, 20 samples | at most 5 ps | **5.003 ps, unmet** | | | schematic; landing run |
-| Wake after 200 ns of power-down | at most 30 ns (stretch 10 ns) | 9.7 ns | 15.5 ns (stretch missed) | 8.6 ns | extracted array; wake bench reruns, tt and fast on commit c31fb2d (power-down at 15 ns), slow on commit 500d363 (power-down at 20 ns, because at 15 ns the slow corner's level was still settling from its first wake) |
-| Wake after an unlimited sleep | project: at most 30 ns | 7.7 ns | 11.8 ns | 7.4 ns | extracted array; landing run |
-| First regular phase edge after that release | project: at most 1 ns | **1.80 ns** | **3.90 ns** | **1.50 ns** | extracted array; landing run; unmet, in signoff/pending |
-| Power-down current, logic leakage included | at most 20 uA at fast | 2.0 uA (0.4 of it logic) | 1.2 uA (0.1 of it logic) | 14.4 uA (5.5 of it logic) | extracted array, logic as kit cells at the same corner; the same wake reruns |
-| Shortest clk_out pulse across power-down entry and release | project: at least 400 ps | 474 ps | 412 ps | 477 ps | extracted array; the same wake reruns |
-| Active power | at most 70 mW | 39.5 mW | | | extracted array with the logic as kit cells, no code error in its record; landing run, remeasured |
-| Driver low level above the common source | project: 400, 465, 310 mV at most | 357 mV | 464 mV | 246 mV | extracted array; landing run |
-| Driver crossing as a fraction of the swing | project: at least 0.5 | 0.58 | 0.57 | 0.57 | extracted array; landing run |
-| Array DRC errors, LVS | 0, match | 0, match | | | drawn array; the same cell_array run |
-| Model against transistors | within 1.5 dB | **no model yet** | | | |
-| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | Icarus on the RTL; landing run |
-| Logic flow: violations, setup and hold slack | 0, at least 0 | 0, +0.061 ns, +0.050 ns | | | OpenROAD, slow and fast Liberty with 5 % derate, routing the project's own synthesis; `signoff sim signoff/avelane.toml logic flow` on commit ecda92e |
+| SNDR, 0 to 1 GHz, bin 29 of 128 | at least 22 dB (stretch 24 at tt) | 27.03 dB | 26.53 dB | 27.20 dB | extracted array |
+| Code errors in the tone record | 0 | 0 | 0 (0 at 85 C too) | 0 | extracted array |
+| Model SNDR minus transistor SNDR | within 1.5 dB | -0.05 dB | +0.18 dB | -0.10 dB | model against the extracted array |
+| Full scale found by the tone | (400 mV nominal) | 391 mV | 365 mV | 384 mV | extracted array |
+| DAC full scale from the static steps | project: 360 to 440 mV | 416.7 mV | 429.1 mV | 397.4 mV | extracted array |
+| The model's DAC full scale, its sub-DAC mismatch | project: 360 to 440 mV, at most 1 % | 412.2 mV, 0.005 % | 422.2 mV, 0.044 % | 393.0 mV, 0.008 % | model |
+| INL, DNL, worst sub-DAC, 20 mismatch samples | at most 0.25 LSB | 0.044, 0.023 LSB | | | extracted array |
+| Full-scale mismatch of the sub-DACs, 20 samples | at most 1 % | worst 0.44 % | | | extracted array |
+| Phase spacing error | at most 5 ps | 0.09 ps | 0.28 ps | 0.21 ps | schematic |
+| Phase spacing error, 20 samples | at most 5 ps | **5.003 ps, unmet** | | | schematic |
+| Wake after 200 ns of power-down | at most 30 ns (stretch 10 ns) | 9.7 ns | 15.8 ns (stretch missed) | 9.1 ns | extracted array |
+| Wake after an unlimited sleep | project: at most 30 ns | 7.7 ns | 11.8 ns | 7.4 ns | extracted array |
+| First regular phase edge after that release | project: at most 1 ns | **1.80 ns** | **4.16 ns** | **1.50 ns** | extracted array; unmet, in signoff/pending |
+| Power-down current, logic leakage included | at most 20 uA at fast | | | 14.3 uA | extracted array, logic as kit cells |
+| Shortest clk_out pulse across power-down entry and release | project: at least 400 ps | 472 ps | 424 ps | 472 ps | extracted array |
+| Active power | at most 70 mW | 40.1 mW | | | extracted array, logic as kit cells |
+| Driver low level above the common source | project: 400, 465, 310 mV at most | 354.9 mV | 464.9 mV | 246.4 mV | extracted array |
+| Driver crossing as a fraction of the swing | project: at least 0.5 | 0.58 | 0.57 | 0.57 | extracted array |
+| Array alone: DRC, LVS, full-scale mismatch of 20 samples | 0, match, at most 1 % | 0, match, worst 0.26 % | | | drawn array |
+| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL in Icarus |
+| Logic flow: violations, setup and hold slack | 0, at least 0 | 0, +0.061 ns, +0.050 ns | | | routed logic, slow and fast Liberty with 5 % derate |
 
-Unmet rows and unbuilt parts are listed in `signoff/pending`, each with its reason.
+The crossed corners of the specification's ranges (ss at 85 C, ff at 1.08 V and 85 C, ff at 1.32 V and 0 C, and the passives against the transistors) were run once outside CI; doc/design.md gives their figures. Unmet rows and open items are listed in `signoff/pending`, each with its reason.
+
+The CI run took 81 minutes of wall time and 509 CPU-minutes on this 8-core machine (`time bash .ci/run`); the spec checks of signoff/avelane.toml took 74 minutes of that, led by the three wake runs (about 36 CPU-minutes each) and the four tone runs (about 28 to 31 each). That is over the 60 minutes aimed at; the windows to trim next are the wake bench's 252 ns and the tone's 53 ns, never a limit.
 
 ## Use
 

@@ -59,11 +59,90 @@ Every clk_out pulse is a whole ck0 high phase, so the user's logic sees no runt 
 
 ## Electrical characteristics
 
+Supplies 1.08 to 1.32 V and 0 to 85 C: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with resistors and capacitors at wcs; fast is ff, 1.32 V, 85 C with them at bcs. Two rows are unmet: the phase spacing under mismatch (5.003 ps against 5 ps, after three recorded attempts) and the project's own goal of a clock start within 1 ns. The crossed corners of these ranges were run once outside CI; their figures are in the design notes (doc/design.md, 'Crossed corners'), and one of them, ss at 0 C with the passives at bcs, finds a tone full scale just outside the measurement's gain window.
+
 <!-- The table between these markers is written by doc/datasheet_table.py from a signoff run's values. -->
 <!-- table start -->
+Figures from the whole signoff run of commit d7480a1 on a clean clone (.ci/run). A mismatch row gives least / mean / greatest of its samples at typical. 'schematic, extracted array' means every block as its schematic with the cell array as its drawn layout's extraction.
+
+| Parameter | Limit | tt | slow | fast | Status | Source |
+|---|---|---|---|---|---|---|
+| SNDR in 0 to 1 GHz, coherent full-scale tone in bin 29 of a 128-sample record (0.906 GHz), whole DAC on transistors with the extracted cell array | at least 22 dB | 27.03 | 26.53 | 27.2 | met | schematic, extracted array |
+| stretch: SNDR at typical | at least 24 dB | 27.03 |  |  | met (stretch) | schematic, extracted array |
+| output slots of the tone record whose level is not the sum of its two overlapping samples, whole DAC on transistors | at most 0 | 0 |  |  | met | schematic, extracted array |
+| the main function at every corner | at most 0 | 0 | 0 | 0 | met | schematic, extracted array |
+| model SNDR minus transistor SNDR on the same tone, model parameters from block runs at the same corner | -1.5 to 1.5 dB | -0.04673 | 0.1775 | -0.09826 | met | model against schematic, extracted array |
+| worst INL of the four sub-DACs, endpoint fit, transistors, mismatch at typical, untrimmed | at most 0.25 LSB | 0.01561 / 0.03101 / 0.04404 (20 samples) |  |  | met | schematic, extracted array |
+| worst DNL of the four sub-DACs, transistors, mismatch at typical, untrimmed | at most 0.25 LSB | 0.01319 / 0.01808 / 0.02286 (20 samples) |  |  | met | schematic, extracted array |
+| largest deviation of a sub-DAC full-scale current from the mean of the four, transistors | at most 1 % | 2.163e-08 | 4.519e-05 | 3.879e-08 | met | schematic, extracted array |
+| the same in the mismatch run at typical | at most 1 % | 0.08738 / 0.2253 / 0.4434 (20 samples) |  |  | met | schematic, extracted array |
+| largest deviation of an adjacent quadrature phase spacing from 250 ps at the sub-DAC clock inputs, schematic | at most 5 ps | 0.09351 | 0.2784 | 0.205 | met | schematic |
+| the same in the mismatch run at typical | at most 5 ps | 1.001 / 2.812 / 5.003 (20 samples) |  |  | unmet | schematic |
+| time from power-down release until the output stays within half an LSB of its final value, after 200 ns of power-down from active operation with the clock running, transistors | at most 30 ns | 9.689 | 15.79 | 9.144 | met | schematic, extracted array |
+| stretch: wake-up time | at most 10 ns | 9.689 | 15.79 | 9.144 | unmet (stretch) | schematic, extracted array |
+| supply current in power-down, bench reference excluded, transistors | at most 20 uA |  |  | 14.35 | met | schematic, extracted array |
+| supply power converting the full-scale tone, every block and the logic on transistors, bench reference excluded | at most 70 mW | 40.12 |  |  | met | schematic, extracted array |
+| failed checks of the logic's self-checking bench | at most 0 | 0 |  |  | met | RTL in Icarus |
+| unknown outputs after reset | at most 0 | 0 |  |  | met | RTL in Icarus |
+| routing violations of the logic after the stock flow | at most 0 | 0 |  |  | met | routed logic |
+| worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 0.0608 |  |  | met | routed logic |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.0497 |  |  | met | routed logic |
+| switch gate low level above the common source of a cell carrying its current, driver transparent | at most 400 mV | 354.9 |  |  | met | schematic, extracted array |
+| the same at slow | at most 465 mV |  | 464.9 |  | met | schematic, extracted array |
+| the same at fast | at most 310 mV |  |  | 246.4 | met | schematic, extracted array |
+| lowest gp/gn crossing on a clock edge as a fraction of the gate swing above the low level | at least 0.5 | 0.5805 | 0.5669 | 0.5719 | met | schematic, extracted array |
+| transparent and power-down states whose gate levels disagree with the driver's truth table | at most 0 | 0 | 0 | 0 | met | schematic, extracted array |
+| the DAC's full scale from the static sub-DAC steps (32 sample steps), within 10 % of the specified 400 mV | 360 to 440 mV | 416.7 | 429.1 | 397.4 | met | schematic, extracted array |
+| the main function at ss, 1.08 V and 85 C | at most 0 |  | 0 |  | met | schematic, extracted array |
+| time from power-down release after an unlimited sleep to the first phase edge from which the four phases run in turn, a slot apart | at most 1 ns | 1.802 | 4.159 | 1.495 | unmet | schematic, extracted array |
+| time from power-down release until the output stays within half an LSB of its final value, from the power-down operating point (an unlimited sleep) | at most 30 ns | 7.688 | 11.79 | 7.392 | met | schematic, extracted array |
+| shortest high or low pulse of clk_out across power-down entry and release, at least 80 % of the 500 ps half period | at least 400 ps | 472.4 | 424 | 471.5 | met | schematic, extracted array |
+| largest deviation of a sub-DAC full scale from the mean of the four in the model, its cell currents from the extracted array at the corner | at most 1 % | 0.004955 | 0.04367 | 0.008222 | met | model |
+| the model's DAC full scale from its sub-DAC steps, within 10 % of the specified 400 mV | 360 to 440 mV | 412.2 | 422.2 | 393 | met | model |
 <!-- table end -->
 
 ## Main curves
+
+The curves are drawn by doc/plots.py (`make datasheet`) from the output of the same whole signoff run as the table.
+
+![Output spectrum at typical, transistors and model](datasheet_spectrum.png)
+
+![INL and DNL of the worst mismatch sample](datasheet_linearity.png)
+
+![Wake after 200 ns of power-down](datasheet_wake.png)
+
+![Phase spacing over the mismatch samples](datasheet_phases.png)
+
+![The drawn cell array](cell_array_layout.png)
+
+## Long spectra and burst traffic on the model
+
+These records are too long for transistor simulation and run on the model alone, with the parameters that the tone bench's block runs gave at typical in the whole signoff run of commit d7480a1 (`make model-spectrum` and `make model-burst` on that run's model_parameters.json). The figures come from the model.
+
+A 4096-sample record (1.024 us) with one full-scale tone at a time, measured over 0 to 1 GHz. The ideal column is the same codes through an ideal overlapped hold, so the difference is what the modelled circuit costs.
+
+| Tone (MHz) | SNDR (dB) | SFDR (dB) | Ideal SNDR (dB) | Code errors |
+|---|---|---|---|---|
+| 59.6 | 33.28 | 43.98 | 32.98 | 0 |
+| 184.6 | 28.82 | 37.23 | 28.60 | 0 |
+| 309.6 | 29.57 | 36.28 | 29.47 | 0 |
+| 434.6 | 28.94 | 35.58 | 28.94 | 0 |
+| 559.6 | 28.41 | 35.79 | 28.63 | 0 |
+| 684.6 | 27.43 | 33.47 | 27.82 | 0 |
+| 809.6 | 27.71 | 34.66 | 28.04 | 0 |
+| 934.6 | 25.25 | 31.67 | 25.63 | 0 |
+
+Burst traffic: four bursts of 256 random samples with 50 ns of power-down between them. The wake is the time from the release of pd to the last slot more than half an LSB from the burst's settled line, and is never earlier than the slot of the burst's first sample.
+
+| Burst | Release (ns) | First sample (ns after release) | Wake (ns) | Code errors |
+|---|---|---|---|---|
+| 0 | 0.314 | 9.246 | 9.246 | 0 |
+| 1 | 126.130 | 9.241 | 9.241 | 0 |
+| 2 | 251.946 | 9.242 | 9.242 | 0 |
+| 3 | 377.758 | 9.241 | 9.241 | 0 |
+
+In the model the wake is the clock start, the clk_out gate's two cycles and the pipeline's refill: the bias recovers within a nanosecond of release (its block run's time constant is 0.36 ns at typical), so the first sample already lands within half an LSB. The transistor wake at typical is longer (see the table), because the model leaves out the slower tail of the bias recovery that the block run's single exponential does not follow.
+
 
 ## Departures from the 65 nm optical-link prototype
 
