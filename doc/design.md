@@ -151,4 +151,4 @@ Long records run on the model alone as make targets: `make model-spectrum PARAME
 
 ## Simulation cost
 
-A whole-DAC transient costs about 30 ms of CPU per Newton iteration, nearly all of it device evaluation, so the 42 ns tone run takes about 20 minutes at typical. The KLU solver is used in every run. ngspice tightens the truncation-error tolerance of any circuit with XSPICE devices, and the configuration restores the usual value (xtrtol=7), which cuts the time points of a clocked run by about 40 %.
+A whole-DAC transient costs about 30 ms of CPU per Newton iteration, nearly all of it device evaluation, so the 53 ns tone run takes about 28 minutes at typical in a loaded CI run (the CI run of commit d7480a1). The KLU solver is used in every run. ngspice tightens the truncation-error tolerance of any circuit with XSPICE devices, and the configuration restores the usual value (xtrtol=7), which cuts the time points of a clocked run by about 40 %.
