@@ -7,7 +7,7 @@ import sys
 
 from measure.model import run_tone
 from measure.model_blocks import block_parameters
-from measure.table import MeasurementError, run_command
+from measure.table import run_command
 from measure.tone import tone_figures
 from measure.wake_bench import compose, kit_file, simulate, spice_options
 
@@ -24,8 +24,6 @@ def measure(folder, config="signoff/avelane.toml"):
     sndr, errors, full_scale, delay = tone_figures(tone["time"], tone["vdiff"], tone["clk_out"], vdd)
 
     model = run_tone(block_parameters(folder), folder)
-    if "model_sndr_db" not in model:
-        raise MeasurementError("the model run gave no SNDR")
 
     return {
         "sndr_db": sndr,
