@@ -54,7 +54,7 @@ One latch changes on the rising input edge and the other on the falling edge, so
 
 The bench pushes 100 uA into iref. While active, iref enters an input diode and feeds two PMOS mirrors. The first (100 uA into its diode) biases vtail and the vlow follower. The second, cascoded on both its NMOS scale stage and its PMOS pair, delivers about 870 uA into a 16-finger stiffening diode on vbias beside the array's 100 uA reference diode. This gives vbias about 125 ohm, which with the cells' 14 pF of gate capacitance and 2.4 pF of cap_cmim makes a time constant of about 2 ns, so the release kick (the 64 sources leaving triode return about 0.8 pC to vbias) decays within the wake budget. The stiffening branch takes its reference from iref, never from vbias, because a branch mirrored from vbias adds no conductance. In the first landing that branch was a plain 0.3 um PMOS mirror whose drain sat at vbias, about 0.9 V below its source at fast and 0.5 V at slow, so channel-length modulation moved the cell current with supply and the full scale came out at 340 mV at slow and 456 mV at fast. The cascodes hold both mirror drains at matched voltages at every corner.
 
-Each output side sees its rsil termination in parallel with the 50 ohm load, and rsil moves with its sheet corner (6.02 to 7.98 ohm/sq) and by 3100 ppm/K, so a cell current fixed by the bench reference leaves the full scale 12 % low to 15 % high across the crossed corners. The NMOS scale pair that sets the stiffening branch is therefore degenerated: 1.4 kohm of rppd under its input device (0.14 V at 100 uA, far above the pair's Vgs mismatch) against 400 ohm of rsil and 216 ohm of rppd under the branch's scale device. The branch current, and with it the cell current, falls as rsil rises. All-rsil degeneration overcorrects, because the load side moves half as much as rsil; the rppd shares the corner's sheet shift, which takes back part of the tracking. The static bench gives a DAC full scale of 417, 429 and 397 mV at typical, slow and fast and 366 to 427 mV at the five crossed corners (doc/failures.md), against the project's row of 400 mV within 10 %. What remains is the cell current's own dependence on supply, ff at 1.08 V against 1.32 V, which no resistor ratio removes.
+Each output side sees its rsil termination in parallel with the 50 ohm load, and rsil moves with its sheet corner (6.02 to 7.98 ohm/sq) and by 3100 ppm/K, so a cell current fixed by the bench reference leaves the full scale 12 % low to 15 % high across the crossed corners. The NMOS scale pair that sets the stiffening branch is therefore degenerated: 1.4 kohm of rppd under its input device (0.14 V at 100 uA, far above the pair's Vgs mismatch) against 400 ohm of rsil and 216 ohm of rppd under the branch's scale device. The branch current, and with it the cell current, falls as rsil rises. All-rsil degeneration overcorrects, because the load side moves half as much as rsil; the rppd shares the corner's sheet shift, which takes back part of the tracking. The static bench gives a DAC full scale of 417, 429 and 397 mV at typical, slow and fast (the CI run of commit d7480a1) and 366 to 427 mV at the five crossed corners (`signoff sim` of the static bench on the scratch crossed-corner configuration with the schematic of commit cf1bcbf; blocks as schematics, the array extracted; doc/failures.md), against the project's row of 400 mV within 10 %. What remains is the cell current's own dependence on supply, ff at 1.08 V against 1.32 V, which no resistor ratio removes.
 
 vtail is an NMOS diode of 10u/0.13u at 100 uA with 0.15 pF of cap_cmim, the reference of the divider's tails and the bias of its latch clock devices. vlow comes from a replica of the cell (source and on switch) whose common source drives an 80u/0.13u PMOS follower, decoupled by 11.25 pF of cap_cmim. It sits one threshold above the cells' common source (0.84 V at typical) and sinks the falling gates' charge, rising about 20 mV for 100 uA.
 

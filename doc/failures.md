@@ -86,9 +86,17 @@ The cell-sizing fault patched the array's schematic, but once the whole-DAC benc
 
 ## Full scale against the rsil termination
 
-At the crossed corners the static full scale reached 345 mV at ss, 1.08 V and 0 C with the passives at bcs and 484 mV at ff, 1.32 V and 85 C with the passives at wcs, against the project's 360 to 440 mV. The cell current came from the bench's reference alone, while each output side sees rsil in parallel with the 50 ohm load. A first set of variants, run with a scratch bench of one sub-DAC at all eight corners, put an rppd / (rsil + rppd) ratio into a degenerated PMOS branch mirror (940 ohm under the 200 uA input; 159 ohm of rsil and 53 ohm of rppd under a 40-finger output), which meant dropping the NMOS cascode and lowering the PMOS cascode gate. At slow that left 0.1 V across the branch mirror and 0.21 V across the uncascoded NMOS scale device, and the input current moved from 180 uA at 1.08 V to 209 uA at 1.32 V, so the full scale came out at 346 to 475 mV. Moving the degeneration to the NMOS scale pair with all-rsil degeneration overcorrected: rsil's 3100 ppm/K against the load's half share left the two fast corners at 85 C at 341 and 372 mV; 70 % rsil gave 362 to 425 mV. The design now degenerates the NMOS scale pair with 1.4 kohm of rppd on the input side and 400 ohm of rsil with 216 ohm of rppd on the branch side, with every cascode in place. The static bench gives 366 to 429 mV over the three locked and five crossed corners, the driver rows hold (354.9, 464.9 and 246.4 mV), the wake after an unlimited sleep at slow stays at 11.8 ns, and 20 mismatch samples give INL 0.044 LSB, DNL 0.023 LSB and 0.44 % full-scale mismatch. The change costs the driver_off_slow row 0.9 mV of its margin, which is now 0.1 mV.
+At the crossed corners the static full scale reached 345 mV at ss, 1.08 V and 0 C with the passives at bcs and 484 mV at ff, 1.32 V and 85 C with the passives at wcs, against the project's 360 to 440 mV. The cell current came from the bench's reference alone, while each output side sees rsil in parallel with the 50 ohm load. A first set of variants, run with a scratch bench of one sub-DAC at all eight corners, put an rppd / (rsil + rppd) ratio into a degenerated PMOS branch mirror (940 ohm under the 200 uA input; 159 ohm of rsil and 53 ohm of rppd under a 40-finger output), which meant dropping the NMOS cascode and lowering the PMOS cascode gate. At slow that left 0.1 V across the branch mirror and 0.21 V across the uncascoded NMOS scale device, and the input current moved from 180 uA at 1.08 V to 209 uA at 1.32 V, so the full scale came out at 346 to 475 mV. Moving the degeneration to the NMOS scale pair with all-rsil degeneration overcorrected: rsil's 3100 ppm/K against the load's half share left the two fast corners at 85 C at 341 and 372 mV; 70 % rsil gave 362 to 425 mV. The design now degenerates the NMOS scale pair with 1.4 kohm of rppd on the input side and 400 ohm of rsil with 216 ohm of rppd on the branch side, with every cascode in place. The static bench gives 366 to 429 mV over the three locked and five crossed corners (`signoff sim` on the schematic of commit cf1bcbf with the extracted array), the driver rows hold (354.9, 464.9 and 246.4 mV), the wake after an unlimited sleep at slow stays at 11.8 ns, and 20 mismatch samples give INL 0.044 LSB, DNL 0.023 LSB and 0.44 % full-scale mismatch. The change costs the driver_off_slow row 0.9 mV of its margin, which is now 0.1 mV.
 
 ## Tone record inside the wake at the crossed corners
 
 At ss, 1.08 V and 85 C the tone run had one code error, 0.25 LSB off at 15.3 ns: the divider starts 4.7 ns after release there, and the record began at 9 ns, before the output had settled. At ss with the passives at bcs the divider starts 8.1 ns after release, and the 47 ns run could not hold the record at all. The record now starts at 18 ns, the run lasts 53 ns, and the project row function_hot keeps the ss, 85 C case in CI. With the longer run the ss case with bcs passives converts at 26.2 dB but finds a full scale of 292 mV, outside the measurement's 20 % gain window, so all 128 slots count as code errors (see the crossed-corner notes in doc/design.md); that case is listed as open.
+
+## Driver bench time-out at the crossed corners
+
+The driver bench stopped at its 3-minute time-out at all five crossed corners while other runs loaded the machine; alone it took about 3.5 minutes of CPU there. Its time-out is now 8 minutes, and the other benches' time-outs are set to twice their run times in the CI run of commit d7480a1.
+
+## Model refused the fast corner's bias recovery
+
+The first tone run at fast with the full-scale tracking failed in the model's input check: the block run gave a cell current 2.08 times its final value just after release (the release kick), and the check allowed at most 2. The kick is real, so the check now allows up to 4; the model at fast then agrees with the transistors within 0.1 dB.
 
