@@ -311,7 +311,45 @@ foreach x [list $left_edge [expr {$right_edge - 1.0}]] {
         rect via1 [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$x + 0.9}] [expr {$y + 0.5}]
     }
 }
-pin vss metal2 $left_edge [expr {$rail_high - 1.0}] [expr {$left_edge + 1.0}] $rail_high
+
+# The cells' 2 mA a rail would drop tens of millivolts along Metal1, so each cell rail has a TopMetal1
+# strap fed by a via stack between the buses of every column, and TopMetal2 edge straps carry the pins.
+# The stack's Metal1 and Metal2 pads stop short of the switch gate plates below and the source drains
+# above; Metal3 to Metal5 reach up to the output jogs.
+set pad_half [expr {$bus_inner - 0.3}]
+set stack_low -0.2
+set stack_high [expr {$jog_bottom - 0.23}]
+set edge_strap 4.0
+proc stack {x y} {
+    global pad_half stack_low stack_high
+    set x0 [expr {$x - $pad_half}]
+    set x1 [expr {$x + $pad_half}]
+    rect metal1 $x0 [expr {$y - 0.28}] $x1 [expr {$y + 1.0}]
+    rect metal2 $x0 [expr {$y - 0.21}] $x1 [expr {$y + 0.945}]
+    rect via1 $x0 [expr {$y - 0.21}] $x1 [expr {$y + 0.945}]
+    rect metal3 $x0 [expr {$y + $stack_low}] $x1 [expr {$y + $stack_high}]
+    rect via2 $x0 [expr {$y + $stack_low}] $x1 [expr {$y + 0.945}]
+    foreach layer {metal4 metal5 via3 via4 via5} {
+        rect $layer $x0 [expr {$y + $stack_low}] $x1 [expr {$y + $stack_high}]
+    }
+}
+for {set v 0} {$v < $rows} {incr v} {
+    set y [expr {$v * $row_pitch}]
+    for {set u 0} {$u < $columns} {incr u} {
+        stack [column_axis $u] $y
+    }
+    rect metal6 $left_edge [expr {$y + $stack_low}] $right_edge [expr {$y + $stack_high}]
+}
+set strap_low $stack_low
+set strap_high [expr {($rows - 1) * $row_pitch + $stack_high}]
+foreach x [list $left_edge [expr {$right_edge - $edge_strap}]] {
+    rect metal7 $x $strap_low [expr {$x + $edge_strap}] $strap_high
+    for {set v 0} {$v < $rows} {incr v} {
+        set y [expr {$v * $row_pitch}]
+        rect via6 $x [expr {$y + $stack_low}] [expr {$x + $edge_strap}] [expr {$y + $stack_high}]
+    }
+    pin vss metal7 $x $strap_low [expr {$x + $edge_strap}] $strap_high
+}
 
 select top cell
 puts "cell_array: $columns x $rows cells, $ring dummies, [box width] x [box height] um"
