@@ -312,43 +312,51 @@ foreach x [list $left_edge [expr {$right_edge - 1.0}]] {
     }
 }
 
-# The cells' 2 mA a rail would drop tens of millivolts along Metal1, so each cell rail has a TopMetal1
-# strap fed by a via stack between the buses of every column, and TopMetal2 edge straps carry the pins.
-# The stack's Metal1 and Metal2 pads stop short of the switch gate plates below and the source drains
-# above; Metal3 to Metal5 reach up to the output jogs.
+# The cells' 2 mA a rail would drop tens of millivolts along Metal1. A via stack between the buses of
+# each column lifts every cell rail to a TopMetal1 strap down that column, TopMetal2 straps over the
+# cell rails carry the current to both edges, and TopMetal2 edge straps carry the pins.
+# The Metal1 and Metal2 pads stop short of the switch gate plates below and the source drains above.
+# Metal3 and up keep 1.2 um from the buses: at 0.3 um the pads added 150 fF to vss on each output.
 set pad_half [expr {$bus_inner - 0.3}]
+set upper_half [expr {$bus_inner - 1.2}]
+set upper_high 2.0
 set stack_low -0.2
-set stack_high [expr {$jog_bottom - 0.23}]
+set strap_high 8.8
 set edge_strap 4.0
 proc stack {x y} {
-    global pad_half stack_low stack_high
+    global pad_half upper_half upper_high stack_low
     set x0 [expr {$x - $pad_half}]
     set x1 [expr {$x + $pad_half}]
     rect metal1 $x0 [expr {$y - 0.28}] $x1 [expr {$y + 1.0}]
     rect metal2 $x0 [expr {$y - 0.21}] $x1 [expr {$y + 0.945}]
     rect via1 $x0 [expr {$y - 0.21}] $x1 [expr {$y + 0.945}]
-    rect metal3 $x0 [expr {$y + $stack_low}] $x1 [expr {$y + $stack_high}]
+    set x0 [expr {$x - $upper_half}]
+    set x1 [expr {$x + $upper_half}]
     rect via2 $x0 [expr {$y + $stack_low}] $x1 [expr {$y + 0.945}]
-    foreach layer {metal4 metal5 via3 via4 via5} {
-        rect $layer $x0 [expr {$y + $stack_low}] $x1 [expr {$y + $stack_high}]
+    foreach layer {metal3 metal4 metal5 via3 via4 via5} {
+        rect $layer $x0 [expr {$y + $stack_low}] $x1 [expr {$y + $upper_high}]
     }
+}
+set network_low $stack_low
+set network_high [expr {($rows - 1) * $row_pitch + $strap_high}]
+# TopMetal1 encloses TopVia1 by 0.42 um
+for {set u 0} {$u < $columns} {incr u} {
+    set x [column_axis $u]
+    rect metal6 [expr {$x - $upper_half - 0.42}] [expr {$network_low - 0.42}] \
+        [expr {$x + $upper_half + 0.42}] $network_high
 }
 for {set v 0} {$v < $rows} {incr v} {
     set y [expr {$v * $row_pitch}]
+    rect metal7 $left_edge [expr {$y + $stack_low}] $right_edge [expr {$y + $strap_high}]
     for {set u 0} {$u < $columns} {incr u} {
-        stack [column_axis $u] $y
+        set x [column_axis $u]
+        stack $x $y
+        rect via6 [expr {$x - $upper_half}] [expr {$y + $stack_low}] [expr {$x + $upper_half}] [expr {$y + $strap_high}]
     }
-    rect metal6 $left_edge [expr {$y + $stack_low}] $right_edge [expr {$y + $stack_high}]
 }
-set strap_low $stack_low
-set strap_high [expr {($rows - 1) * $row_pitch + $stack_high}]
 foreach x [list $left_edge [expr {$right_edge - $edge_strap}]] {
-    rect metal7 $x $strap_low [expr {$x + $edge_strap}] $strap_high
-    for {set v 0} {$v < $rows} {incr v} {
-        set y [expr {$v * $row_pitch}]
-        rect via6 $x [expr {$y + $stack_low}] [expr {$x + $edge_strap}] [expr {$y + $stack_high}]
-    }
-    pin vss metal7 $x $strap_low [expr {$x + $edge_strap}] $strap_high
+    rect metal7 $x $network_low [expr {$x + $edge_strap}] $network_high
+    pin vss metal7 $x $network_low [expr {$x + $edge_strap}] $network_high
 }
 
 select top cell
