@@ -100,3 +100,11 @@ The driver bench stopped at its 3-minute time-out at all five crossed corners wh
 
 The first tone run at fast with the full-scale tracking failed in the model's input check: the block run gave a cell current 2.08 times its final value just after release (the release kick), and the check allowed at most 2. The kick is real, so the check now allows up to 4; the model at fast then agrees with the transistors within 0.1 dB.
 
+
+## Array ground through Metal1 rails
+
+The first drawn array returned its 64 sources through the 0.6 um Metal1 tap rails to one Metal2 pin at the top of the left strap. Every simulated bench keeps vss ideal and the extraction holds capacitance only, so no figure showed it; the source network bench put the sources 57.5 to 91.0 mV above the pin with 33.5 mV between two cells, a third of a cell's current at gm/Id of 9.6 /V. Via stacks between the buses of each column now lift every cell rail to TopMetal1 straps down the columns and TopMetal2 straps across the rails, with the pins on TopMetal2 along both edges, and 0.079 mV remains.
+
+## Ground straps loading the outputs
+
+The first version of those straps had its Metal3 to Metal5 pads 0.3 um from the Metal4 output buses and TopMetal1 straps 9 um wide across every rail. The extraction then gave 394 fF on outp and 393 fF on outn against 242 and 241 fF before, nearly all of it to vss. With the pads 1.2 um from the buses and TopMetal1 running down the columns between the buses rather than across them, the outputs carry 279 and 278 fF, and the source spread is 0.079 mV rather than 0.088 mV.
