@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import numpy as np
 
 from .table import MeasurementError, run_command
@@ -71,8 +72,6 @@ class Geometry:
 
 
 def read_gds(path):
-    import klayout.db as db
-
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
@@ -173,8 +172,6 @@ def read_gds(path):
 
 def pin_boxes(layout, top, found):
     """(metal, box) of every pin shape that carries a vss label."""
-    import klayout.db as db
-
     to_um = layout.dbu
     pins = []
     for metal in SHEET:
