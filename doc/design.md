@@ -20,7 +20,7 @@ The switch pair sits on a common source near 0.36 V at the slow corner. Body eff
 
 ## Drawn array
 
-The array is drawn by a Magic Tcl script with the kit's device generator (layout/cell_array.tcl, `make layout`). It places a core of 16 by 8 positions: in the left half the cell in column u and row v belongs to sub-DAC (u + v) mod 4, and the right half is the left half turned through 180 degrees. Each row and each column therefore holds every sub-DAC twice, cells 2m and 2m+1 of a sub-DAC are point twins, and all four sub-DACs and the reference diode share one centroid at the array's centre. A ring of dummy sources surrounds the core. The cells-per-sub-DAC count is a parameter of the script, for the six-bit array.
+The array is drawn by a Magic Tcl script with the kit's device generator (layout/cell_array.tcl, `make layout`). It places a core of 8 by 8 positions: in the left half the cell in column u and row v belongs to sub-DAC (u + v) mod 4, and the right half is the left half turned through 180 degrees. Each row and each column therefore holds every sub-DAC twice, cells 2m and 2m+1 of a sub-DAC are point twins, and all four sub-DACs and the reference diode share one centroid at the array's centre. A ring of dummy sources surrounds the core. The cells-per-sub-DAC count is a parameter of the script, for the six-bit array.
 
 ```
 Entries are sub-DAC:cell. d = dummy (30u/0.72u, all terminals on vss). R = reference finger
@@ -39,7 +39,20 @@ row 0    d   0:00  1:16  2:32  3:48  :  2:47  1:31  0:15  3:63   d
          d     d     d     d     d        d     d     d     d     d
 ```
 
-Each cell is its source with the switch pair above it, mirrored about the cell's axis, so outp runs on a Metal4 bus on the left of each column and outn on the mirror-image bus on the right. Each gate line is its own Metal2 track from the lowest row to the top edge, with a Metal3 stub across the whole half channel, so every gate route within a sub-DAC has the same length, and vss shields close each half channel. vbias is a Metal1 line per row joined by a Metal2 spine up the centre column, and vss is one net (a tap rail per row and straps at both ends), because two grounds that both tap the substrate would be shorted. The array measures 196.8 by 130.2 um. Its extraction gives 23.1 to 23.4 fF of wiring on each gate line, 242 fF on outp, 241 fF on outn and 546 fF on vbias; these replace the estimated wire loads of the schematic.
+Each cell is its source with the switch pair above it, mirrored about the cell's axis, so outp runs on a Metal4 bus on the left of each column and outn on the mirror-image bus on the right. Each gate line is its own Metal2 track from the lowest row to the top edge, with a Metal3 stub across the whole half channel, so every gate route within a sub-DAC has the same length, and vss shields close each half channel. vbias is a Metal1 line per row joined by a Metal2 spine up the centre column, and vss is one net (a tap rail per row, the source network below and the shields), because two grounds that both tap the substrate would be shorted. The array measures 196.8 by 130.2 um. Its extraction gives 23.2 to 24.0 fF of wiring on each gate line, 279 fF on outp, 278 fF on outn and 585 fF on vbias (`signoff extract signoff/cell_array.toml` on commit 9a94d75, every capacitor on the net summed); these replace the estimated wire loads of the schematic.
+
+### Source network
+
+The cells return their 16 mA through the Metal1 tap rail under each row, 0.6 um wide, which costs 4.6 ohm per column pitch at 2 mA a rail. Above each cell rail, between the two Metal4 buses of every column, a via stack runs from a widened Metal1 pad (6.2 by 1.28 um, three rows of Via1) to a Metal5 pad (4.4 by 2.2 um). A TopMetal1 strap 5.2 um wide runs down each column over its eight stacks, a TopMetal2 strap 9 um wide runs over each cell rail across the whole array and meets every column strap through TopVia2, and TopMetal2 straps 4 um wide at the left and right edges carry the two vss pins. The Metal3 to Metal5 pads keep 1.2 um from the buses (see doc/failures.md). The Metal1 and Metal2 straps at the rails' ends and the Metal2 shields remain.
+
+The source network bench (measure/source_network.py, bench `source_network` of signoff/cell_array.toml) reads the drawn GDS with KLayout, traces the vss net from its pins, and finds each cell as the source device whose gate is off vss and whose drain is a net of its own. Each rectangle of the net becomes a line of resistors along its longer side, each via cut a resistor, each cell a 0.25 mA sink spread over its source contacts and the reference diode a 100 uA sink, and the pins ideal ground; ngspice solves the operating point. The sheet and via resistances are the kit's Magic extraction deck's high-resistance set (135 mohm/sq for Metal1, 103 for Metal2 to Metal5, 21 and 15 for the top metals, 20 ohm a cut for Via1 to Via4, 4 for TopVia1 and 2.2 for TopVia2); its default set is about a fifth lower, so the figure also covers the metals' rise with temperature. The bench checks that the extracted netlist holds as many cells as the GDS it read.
+
+| Drawing | Worst difference between two cells' sources | Sources above the pins | Reference diode above the pins |
+|---|---|---|---|
+| Metal1 rails, one Metal2 pin at the top of the left strap (commit 03e5767) | 33.5 mV | 57.5 to 91.0 mV | 83.6 mV |
+| Top-metal straps, pins along both edges (commit 9a94d75) | 0.079 mV | 0.83 to 0.91 mV | 0.89 mV |
+
+Both rows come from `signoff sim signoff/cell_array.toml source_network --corner tt` with the bench of commit 833b699. The plan's own resistor model gave 24 to 74 mV for the old drawing. This network also holds the Via1 cuts through which all 16 mA reached the Metal2 pin: with them taken as shorts (a one-off run of the same script) the old drawing gives 22.9 to 58.8 mV and a spread of 35.9 mV, so the cuts lifted every source by about 33 mV and changed the spread little. At gm/Id of 9.6 /V, 0.079 mV is 0.08 % of a cell's current. The simulated benches keep vss ideal and the extraction holds capacitance only, so none of them sees this drop: `signoff sim signoff/avelane.toml static --corner tt` on the extraction of commit 9a94d75 gives the same figures as the CI run of commit d7480a1 on the old drawing: 416.66 mV of DAC full scale, and 0.044 LSB of INL, 0.023 LSB of DNL and 0.44 % of full-scale mismatch, worst of 20 mismatch samples.
 
 ## Clocking
 
