@@ -21,8 +21,12 @@ xtap0 logic_ck0 tap0 vddd vss sg13g2_buf_4
 xtap1 logic_ck1 tap1 vddd vss sg13g2_buf_4
 xtap2 logic_ck2 tap2 vddd vss sg13g2_buf_4
 xtap3 logic_ck3 tap3 vddd vss sg13g2_buf_4
-* The logic keeps the analog running until its clk_out gate has closed; a low clock_run powers it down.
-xanalog_pd analog_pd clock_run vddd vss sg13g2_inv_2
+* The logic keeps the analog running until its clk_out gate has closed, and a low clock_run powers it
+* down. pd held for the delay powers it down too, because the gate stays open while the input clock
+* is stopped with ck0 high. analog_pd = not clock_run, or pd and the delayed pd.
+xpd_delay pd vbias vddd vss pd_delayed pd_delay
+xpd_held pd_held_n pd pd_delayed vddd vss sg13g2_nand2_1
+xanalog_pd analog_pd clock_run pd_held_n vddd vss sg13g2_nand2_2
 xpower_down pd_n analog_pd vddd vss sg13g2_inv_2
 
 * conversion control
