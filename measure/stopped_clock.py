@@ -36,11 +36,11 @@ def stopped_clock_current(time, current, enter, window=CURRENT_WINDOW):
     return mean_current(time, current, stop, window=stop - start)
 
 
-def input_stopped(time, clock_in, enter, lead=1e-9):
-    """True when the input clock has no crossing from lead before pd's rise to the end of the current window."""
+def input_stopped(time, clock_in, enter):
+    """True when the input clock has no crossing from pd's rise to the end of the current window."""
     found = crossings(time, clock_in, 0.0, rising=True).tolist() + crossings(time, clock_in, 0.0, rising=False).tolist()
     found = np.array(found)
-    return not np.any((found > enter - lead) & (found < enter + CURRENT_WINDOW[1]))
+    return not np.any((found > enter) & (found < enter + CURRENT_WINDOW[1]))
 
 
 def wake_after_last_release(time, value, release, phase_edges):

@@ -169,8 +169,8 @@ module conversion_control (
 
     // Clock gate
     // If pd rises while the input clock is stopped with ck0 high, the gate stays open and clock_run
-    // high, so the analog stays powered until ck0 falls. Asserting rst_n closes the gate at once and
-    // may cut a clk_out pulse short.
+    // high, so the top level also powers the analog down once pd has been high for its own delay.
+    // Asserting rst_n closes the gate at once and may cut a clk_out pulse short.
     logic gate_enable;
     logic gate_open;
     assign gate_enable = domain_reset_n[0];
