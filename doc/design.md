@@ -60,7 +60,16 @@ vtail is an NMOS diode of 10u/0.13u at 100 uA with 0.15 pF of cap_cmim, the refe
 
 In power-down a PMOS routes iref into the array's reference diode alone, which holds vbias within 7 mV of its active value. The divider's tails are pulled to vss with vtail. Each latch load has its own PMOS header: the one above the output that an NMOS pulls low opens in power-down, and the other stays on and holds its output at vddd, so each latch rests with one output low and one high and no path from vddd to vss. The release then starts each latch from a full imbalance rather than from its balanced point. The latch clock devices take vtail directly: a switch from vtail to their bias would have to pass 0.58 V at slow, where neither an NMOS nor a PMOS with a 1.08 V gate drive conducts. The clock buffers hold ck and tap low. In each driver, series devices cut the output stages from vddd and vlow and separate NMOS clamp gp and gn to vss, so no cell conducts and vlow keeps its charge. A keeper of about 1.7 uA (a 1 uA replica and a sub-microamp pull-up) holds vlow within about 12 mV of its active value through an unlimited sleep. The conversion control is held in reset.
 
-The analog blocks take their power-down from the logic's clock_run output rather than from pd, through one kit inverter (analog_pd), so that they stop only after the clk_out gate has closed (see below). clock_run is active high, so a logic output still low at power-up leaves the analog powered down.
+The analog blocks take their power-down from the logic's clock_run output rather than from pd, so that they stop only after the clk_out gate has closed (see below). clock_run is active high, so a logic output still low at power-up leaves the analog powered down. The gate closes only while ck0 is low, though, and a link often stops its clock before it sleeps. If the input clock stops with ck0 high, clock_run stays high. The analog power-down therefore also follows pd once pd has been high for a delay D: analog_pd = not clock_run, or pd and the delayed pd, made with two kit NAND gates (sg13g2_nand2_1 and sg13g2_nand2_2) at the top level. D is longer than a ck0 high phase and the gate's closing, so a running clock still closes the gate first and no clk_out pulse is cut. The AND with pd itself makes the release immediate, whatever the delay does after pd falls.
+
+The delay (xschem/pd_delay.sch) is a 30 fF cap_cmim ramp, precharged to vddd by a PMOS while pd is low and discharged while pd is high by an NMOS of the cells' length at 1/15 of a cell's width, whose gate is vbias. It therefore sinks about 17 uA that follow the bench reference rather than the corner, and vbias is held in power-down. An inverter near vddd/2 and two more stages square the output. When pd falls the PMOS restores the ramp within tens of picoseconds, so a pd pulse shorter than D leaves nothing behind, and the delay acts on assertion only. Once the ramp is empty no current flows. A sink gated from pd itself spread D by a factor of 2.2 from slow to fast in scratch runs of the leaf alone; from vbias the spread is 1.5.
+
+| Figure (`signoff sim signoff/avelane.toml pd_delay`, schematic) | tt | slow | fast |
+|---|---|---|---|
+| D, pd rising to the delayed output rising (project row: 1 to 3 ns) | 1.68 ns | 2.19 ns | 1.42 ns |
+| longest pd pulse ignored, in 50 ps steps (project row: at least 1 ns) | 1.55 ns | 2.00 ns | 1.35 ns |
+| delayed output falling after pd falls (masked by the AND with pd) | 362 ps | 676 ps | 225 ps |
+
 
 ## Conversion control
 
@@ -73,13 +82,15 @@ The conversion control is synthesisable SystemVerilog on sg13g2_stdcell (rtl/con
 | 2 | phase 3 at 0.75, phase 2 at 1.5 and 2.5 ns | phase 2 at 3.5 ns | phase 2 at 4.5 ns | 5.50 ns |
 | 3 | phase 3 at 0.75, 1.75 and 2.75 ns | phase 3 at 3.75 ns | phase 3 at 4.75 ns | 5.75 ns |
 
-Times count from the input register on phase 0. Reset and power-down clear every register after the input register at once, and each phase domain releases through its own two-flop synchroniser. The logic has 164 flip-flops, one latch and 306 cells after synthesis with the typical Liberty. clk_out is ck0 through a clock gate. A latch, transparent while ck0 is low and cleared while rst_n is low, holds the phase-0 domain's synchronised release, and an AND of ck0 and the latch drives clk_out. clk_out therefore starts and stops only while ck0 is low, and every pulse is a whole ck0 high phase. On entry, pd resets the logic at once, and the gate closes at the next fall of ck0, or at once if ck0 is already low; only then does clock_run fall and stop the analog clock path. If the input clock has stopped with ck0 high, the analog stays powered until ck0 falls. On release, clock_run rises with pd's fall and the analog clock path restarts at once. The gate opens in the ck0 low phase after the second phase-0 rising edge free of reset and power-down, so the first clk_out pulse is the third ck0 pulse after release, and the irregular edges of the waking clock path stay inside the chip. Asserting rst_n closes the gate at once and may cut a clk_out pulse short, so rst_n should be held low at power-up.
+Times count from the input register on phase 0. Reset and power-down clear every register after the input register at once, and each phase domain releases through its own two-flop synchroniser. The logic has 164 flip-flops, one latch and 306 cells after synthesis with the typical Liberty. clk_out is ck0 through a clock gate. A latch, transparent while ck0 is low and cleared while rst_n is low, holds the phase-0 domain's synchronised release, and an AND of ck0 and the latch drives clk_out. clk_out therefore starts and stops only while ck0 is low, and every pulse is a whole ck0 high phase. On entry, pd resets the logic at once, and the gate closes at the next fall of ck0, or at once if ck0 is already low; only then does clock_run fall and stop the analog clock path. If the input clock has stopped with ck0 high, clock_run stays high, and the analog stops D after pd through the delayed path instead; the clock buffers then pull ck0 low, which ends clk_out's pulse and closes the gate. On release, clock_run rises with pd's fall and the analog clock path restarts at once. The gate opens in the ck0 low phase after the second phase-0 rising edge free of reset and power-down, so the first clk_out pulse is the third ck0 pulse after release, and the irregular edges of the waking clock path stay inside the chip. Asserting rst_n closes the gate at once and may cut a clk_out pulse short, so rst_n should be held low at power-up.
 
 | Event | clk_out | clock_run and the analog |
 |---|---|---|
 | pd rises, ck0 low | stays low | falls at once; the analog stops |
 | pd rises, ck0 high | finishes the pulse | falls when ck0 falls |
-| pd falls | first pulse on the third ck0 rising edge | rises at once; the analog restarts |
+| pd rises, input clock stopped with ck0 high | stays high until the analog stops, then falls | stays high; the analog stops D after pd through the delayed path |
+| pd pulse shorter than D, clock running | as for any pd | as for any pd; the delayed path ignores the pulse |
+| pd falls | first pulse on the third ck0 rising edge | rises at once; the analog restarts at once |
 | rst_n falls | falls at once | falls at once if pd is high |
 
 The gate is a kit sg13g2_dllrq_1 and sg13g2_and2_2 in synthesis, because Yosys infers no latch with an asynchronous clear. The flow times it with a setup and hold data check on the AND; in the flow run of commit ecda92e (`signoff sim signoff/avelane.toml flow`) that check ends at +0.06 ns at slow with no time borrowed by the latch.
@@ -91,7 +102,7 @@ The flow routes the netlist of the project's own synthesis (synth/conversion_con
 | code valid after a clk_out rising edge | from 0.35 ns |
 | code held after the next clk_out rising edge | until that edge (the benches' source changes code 12.5 ps after it) |
 | load on clk_out | 20 fF |
-| clock_run | asynchronous, not timed (a false path), one kit inverter as load |
+| clock_run | asynchronous, not timed (a false path), one kit NAND input as load |
 | sw outputs, against the driver latch's closing edge | 0.10 ns before it (max), 0.05 ns after it (min) |
 
 ## Crossed corners
@@ -144,7 +155,7 @@ Long records run on the model alone as make targets: `make model-spectrum PARAME
 | Wake bench: 8 ns active, 200 ns of power-down, 32 ns | two benches. `wake` starts in power-down and reset, releases reset at 0.5 ns and power-down at 1 ns, holds power-down from 20 ns to 220 ns and runs 32 ns past the release. `sleep_wake` starts from the power-down operating point and runs 36 ns past its release | The two run side by side. The active part before power-down is long enough for a settled level after a start from power-down, and 32 ns after release lets any wake up to the 30 ns limit print its figure. The final level of `sleep_wake` is the last 4 ns of the run, which must also show no drift. |
 | Power-down current from the wake run | the wake run's supply current plus the logic's leakage from its gate netlist at the same corner (benches/logic_leakage.sp), both in the one command bench `wake` | The wake run co-simulates the logic, which draws no supply current there. |
 | Power bench: 8 ns | 13 ns, record from 9.75 ns | The logic's gate netlist leaves reset later than the ideal model, and the run starts in power-down. |
-| Analog power-down from pd | from the logic's clock_run | clk_out must not be cut short by power-down. |
+| Analog power-down from pd | from the logic's clock_run, or from pd held for the delay D | clk_out must not be cut short by power-down, and a stopped clock must not leave the analog on. |
 | Switch gate drive about 0.65 V | about 0.52 V threshold with body effect | 8 um switches keep the on switch in saturation at slow. |
 | Divider at most 3 mA, each clock buffer at most 1.5 mA | 3.5 mA and 1.64 mA at fast (2.9 and 1.24 mA at typical) | The sizing for phase mismatch needs the current; the typical figures stay within the plan's power table. |
 | At most 24 devices per driver | 28 transistors | The local clock complements, the latch, the zero gate and the power-down cut-offs and clamps need them. |
