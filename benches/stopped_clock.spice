@@ -9,15 +9,16 @@ vload vload 0 {vdd}
 
 * Input clock, in units of 0.2 V about its common mode: high from stop to restart. The first wave
 * runs until stop, the second from restart, and the third adds one more input period after stop,
-* which flips ck0, when ck0 sampled 0.55 ns after stop differs from ck0_stop. Every change of the
+* which flips ck0, when ck0 sampled 0.7 ns after stop differs from ck0_stop. Every change of the
 * sum falls inside a high plateau, so the clock keeps its 30 ps edges throughout.
 .param clock_mid={vdd-0.25}
 vwave_run wave_run 0 pulse(1 -1 250p 30p 30p 220p 500p {floor(stop / 500p + 0.5)})
 vwave_restart wave_restart 0 pulse(0 -2 {restart} 30p 30p 220p 500p)
 vwave_extra wave_extra 0 pulse(0 -2 {stop + 750p} 30p 30p 220p 500p 1)
 
-* a bench instrument: samples the DAC's ck0 once, 0.55 ns after stop, after the last edge has settled
-vcheck check 0 pwl(0 0 {stop + 550p} 0 {stop + 560p} {vdd})
+* A bench instrument samples the DAC's ck0 once, 0.7 ns after stop; ck0 follows an input edge by
+* up to 0.48 ns at slow.
+vcheck check 0 pwl(0 0 {stop + 700p} 0 {stop + 710p} {vdd})
 asample [xdut.ck0 check] [ck0_digital check_digital] sample_bridge
 aflop ck0_digital check_digital null null sampled_digital sampled_digital_n sample_flop
 aheld [sampled_digital] [sampled] held_bridge
