@@ -52,7 +52,7 @@ The project needs ngspice 45, xschem, Icarus Verilog, Verilator, Yosys, OpenROAD
 |---|---|
 | `make sim BENCH=tone CORNER=tt` | builds the netlists and the logic, runs the whole DAC on the full-scale tone at typical and prints its SNDR (about 20 minutes) |
 | `make test` | the unit tests, then `signoff run` on every configuration in `signoff/` |
-| `make sim BENCH=NAME CORNER=slow` | one bench at one corner: static, driver, phases, tone, model, wake, sleep_wake, power, logic, flow |
+| `make sim BENCH=NAME CORNER=slow` | one bench at one corner: static, driver, phases, tone, model, wake, sleep_wake, stopped_clock_high, stopped_clock_low, pd_delay, power, logic, flow |
 | `make mismatch BENCH=static` | the 20-sample mismatch run of one bench |
 | `make netlists`, `make logic`, `make layout` | the xschem netlists; the co-simulation, gate netlist and benches of the logic; the drawn cell array (build/layout/cell_array.gds) |
 | `make plots` | the layout picture doc/cell_array_layout.png from the drawn array |
@@ -65,7 +65,7 @@ CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf blocks: current_cell, cell_array, cell_driver, quadrature_divider, clock_buffer, bias_mirror, termination |
+| xschem/ | leaf blocks: current_cell, cell_array, cell_driver, quadrature_divider, clock_buffer, bias_mirror, termination, pd_delay |
 | spice/ | levels above them (subdac_drivers, avelane) and the co-simulation wrappers |
 | rtl/ | the conversion control |
 | model/ | the real-number SystemVerilog model and its benches |

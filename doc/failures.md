@@ -100,3 +100,15 @@ The driver bench stopped at its 3-minute time-out at all five crossed corners wh
 
 The first tone run at fast with the full-scale tracking failed in the model's input check: the block run gave a cell current 2.08 times its final value just after release (the release kick), and the check allowed at most 2. The kick is real, so the check now allows up to 4; the model at fast then agrees with the transistors within 0.1 dB.
 
+
+## Analog left on by a stopped clock
+
+The analog blocks took their power-down only from the logic's clock_run, which falls once the clk_out gate has closed, and the gate closes only while ck0 is low. With the input clock stopped and ck0 high, pd left the analog at full power (about 26 mA at typical in the stopped-clock bench before the analog stops). The analog power-down now also follows pd after a delay of 1.4 to 2.2 ns (xschem/pd_delay.sch), combined as not clock_run, or pd and the delayed pd, so a running clock still closes the gate first and the release stays immediate.
+
+## Power-down delay spread with the corner
+
+The first delay discharged its ramp through an NMOS whose gate was pd itself. Its current followed the process, supply and temperature together, so D came out 2.2 times longer at slow than at fast in scratch runs of the leaf alone, and 1 to 3 ns left about 15 % at each end. The sink now takes its gate from vbias, at the cells' length and 1/15 of a cell's width, so its current follows the bench reference, and D spans 1.42 to 2.19 ns across the three corners.
+
+## Stopped-clock bench too close to the slow divider
+
+The first stopped-clock decks sampled ck0 0.55 ns after the last input edge and raised pd 1.5 ns after the stop. At slow ck0 follows an input edge by 0.48 ns, which left 56 ps before the sample and 66 ps between ck0 rising and pd. The sample is now taken 0.7 ns after the stop and pd rises 1.75 ns after it. The first post step also looked for a still input from 1 ns before pd, where the extra input period that sets ck0 ends, and rejected a good run at typical; it now checks from pd's rise.
