@@ -5,15 +5,15 @@ Avelane power-down with the input clock stopped while ck0 is high, then restart 
 .include $ROOT/spice/tone_source_cosim.spice
 
 * The chip starts from power-down and reset, released at 1 ns and 0.5 ns, and converts code -8. The
-* input clock stops at 9 ns (10 ns if it needs one more period for ck0 to be high), pd rises at
-* 10.75 ns, the clock restarts at 26.25 ns and pd falls at 27 ns. The final level is the run's last
-* 4 ns.
+* input clock stops after its rising edge at 9 ns, with ck0 high, and pd rises 0.7 ns later, before
+* the held divider drifts (0.9 ns at fast). The clock restarts at 26.25 ns and pd falls at 27 ns.
+* The final level is the run's last 4 ns.
 .param ck0_stop=1 stop=9n restart=26.25n
 .include $ROOT/benches/stopped_clock.spice
 
 vreset reset 0 pwl(0 0 0.5n 0 0.53n {vdd})
 rreset reset rst_n 50
-vpower_down power_down 0 pwl(0 {vdd} 1n {vdd} 1.03n 0 10.75n 0 10.78n {vdd} 27n {vdd} 27.03n 0)
+vpower_down power_down 0 pwl(0 {vdd} 1n {vdd} 1.03n 0 9.7n 0 9.73n {vdd} 27n {vdd} 27.03n 0)
 rpower_down power_down pd 50
 
 .control

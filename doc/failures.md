@@ -109,6 +109,6 @@ The analog blocks took their power-down only from the logic's clock_run, which f
 
 The first delay discharged its ramp through an NMOS whose gate was pd itself. Its current followed the process, supply and temperature together, so D came out 2.2 times longer at slow than at fast in scratch runs of the leaf alone, and 1 to 3 ns left about 15 % at each end. The sink now takes its gate from vbias, at the cells' length and 1/15 of a cell's width, so its current follows the bench reference, and D spans 1.42 to 2.19 ns across the three corners.
 
-## Stopped-clock bench too close to the slow divider
+## Stopped-clock bench and the held divider
 
-The first stopped-clock decks sampled ck0 0.55 ns after the last input edge and raised pd 1.5 ns after the stop. At slow ck0 follows an input edge by 0.48 ns, which left 56 ps before the sample and 66 ps between ck0 rising and pd. The sample is now taken 0.7 ns after the stop and pd rises 1.75 ns after it. The first post step also looked for a still input from 1 ns before pd, where the extra input period that sets ck0 ends, and rejected a good run at typical; it now checks from pd's rise.
+The first stopped-clock decks stopped the input, sampled ck0 0.55 ns later and, where ck0 was at the wrong level, added one more input period before raising pd 1.5 ns after the stop. At slow ck0 follows a rising input edge by 0.48 ns, which left 56 ps before the sample. At fast the present divider, its input held, lost its state about 0.9 ns after the last edge: ck0 rose with no input edge, clk_out gave one pulse with pd low, and the ck0-low run found ck0 high when pd rose. The AC coupling of its clock devices (about 0.7 ns) lets both latches' clock gates settle at vtail, after which all four phases drift high. The decks now sample ck0 0.9 ns before the stop and, where needed, cancel the input period before the last, so the last edge always falls at the stop and pd rises 0.7 ns after it, between ck0 settling at slow and the drift at fast. The first post step also looked for a still input from 1 ns before pd, where the added period ends, and rejected a good run at typical; it now checks from pd's rise.
