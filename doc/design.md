@@ -105,6 +105,25 @@ The flow routes the netlist of the project's own synthesis (synth/conversion_con
 | clock_run | asynchronous, not timed (a false path), one kit NAND input as load |
 | sw outputs, against the driver latch's closing edge | 0.10 ns before it (max), 0.05 ns after it (min) |
 
+## Power-down with a stopped clock
+
+Two benches stop the 2 GHz input and then raise pd: stopped_clock_high (benches/stopped_clock_high.sp) with ck0 high and stopped_clock_low with ck0 low. Each starts the whole DAC from power-down and reset as the chip does, converts code -8, stops the input after a rising edge with clk_p held 0.4 V above clk_n, raises pd 0.7 ns later, restarts the clock 16.55 ns after pd and releases pd 0.75 ns after that. Both share the fixture benches/stopped_clock.spice, whose clock keeps the 50 ohm and 30 ps edges of the other whole-DAC benches. Which level ck0 stops at depends on the divider's state, not on the input's held level, so the fixture samples ck0 once 0.9 ns before the stop, with an XSPICE flip-flop outside the DAC, and cancels the input period before the last when ck0 would otherwise end at the wrong level. The post step (measure/stopped_clock_post.py) fails the run if ck0 is not at the intended level when pd rises or if the input moves during the current window. It prints the mean supply current of vdda, vddd and the load's return from 5 to 15 ns after pd, the time from pd to ck0's fall (high case), the wake from the release until the output stays within half an LSB of the level over the run's last 4 ns, and the shortest clk_out pulse of the run. The logic is co-simulated, so its leakage is not in the current; the wake bench adds it to its own figure. stopped_clock_low also gives pd a 1 ns pulse at 9 ns, while clk_out runs, which is shorter than D at every corner.
+
+| Figure (`signoff sim signoff/avelane.toml BENCH --corner C`, schematic with the extracted array) | tt | slow | fast |
+|---|---|---|---|
+| ck0 high: supply current 5 to 15 ns after pd (project row at fast: at most 20 uA) | 9.54 uA | 76.7 uA | 14.5 uA |
+| ck0 high: pd to ck0 falling | 2.48 ns | 3.24 ns | 2.16 ns |
+| ck0 high: wake after the restart (project row: at most 30 ns) | 9.19 ns | 13.3 ns | 8.64 ns |
+| ck0 high: shortest clk_out pulse (project row: at least 400 ps) | 472.8 ps | 421.6 ps | 475.7 ps |
+| ck0 low: supply current 5 to 15 ns after pd | 6.59 uA | 7.29 uA | 12.4 uA |
+| ck0 low: wake after the restart | 9.19 ns | 12.5 ns | 9.64 ns |
+| ck0 low, with the 1 ns pd pulse: shortest clk_out pulse | 458.2 ps | 421.6 ps | 471.1 ps |
+| CPU time of the run, ck0 high and ck0 low | 10.5 and 12.2 min | 8.2 and 9.6 min | 10.6 and 11.5 min |
+
+The shortest clk_out pulses are ordinary low phases of the running clock, at slow and fast before the stop or after the restart, and at typical the first low phases after the restart (the wake bench finds 424 ps at slow); no pulse is cut at entry, at the pd pulse or at release. At slow the current window still holds the end of the entry: ck0 falls 3.2 ns after pd, D and about 1 ns for the clock buffers, and the buffers whose outputs were high pull ck2 and ck3 low only 5.5 to 5.9 ns after pd (3.1 to 4 ns in the ck0-low run), each fall drawing about 1 mA as 32 driver inputs switch. The row is held at fast, where leakage is greatest, as the specification holds its power-down current.
+
+These benches depend on the present divider in three ways, and should be rerun on the DC-coupled one. Its input held, the present divider keeps its state for only about 0.9 ns at fast, 1.4 ns at typical and 1.8 ns at slow after the last edge: the AC coupling of its clock devices (about 0.7 ns) lets both latches' clock gates settle at vtail, and all four phases then drift high. In an early ck0-low run at fast ck0 rose on its own 1.2 ns after the last edge and clk_out gave one pulse with pd low. pd therefore rises 0.7 ns after the last edge, after ck0 has settled at slow (0.48 ns) and before the drift at fast. The sample 0.9 ns before the stop assumes that ck0 moves only after rising input edges and settles within 0.6 ns, as the present divider does. In the ck0-high runs the drifting divider settles with all four phases high, so ck0 still stays high until the delayed power-down acts; a divider that holds its state keeps ck0 high by itself.
+
 ## Crossed corners
 
 Each block's shortest bench was run once outside CI at the crossings of the specification's ranges, on the design of commit c4eeef7 (before the full-scale fix below) with the extracted array (scratch configurations that add these corners to signoff/avelane.toml and signoff/cell_array.toml; `signoff sim ... --corner NAME`). The tone was added where the static full scale moved most.
