@@ -70,6 +70,8 @@ The delay (xschem/pd_delay.sch) is a 30 fF cap_cmim ramp, precharged to vddd by 
 | longest pd pulse ignored, in 50 ps steps (project row: at least 1 ns) | 1.55 ns | 2.00 ns | 1.35 ns |
 | delayed output falling after pd falls (masked by the AND with pd) | 362 ps | 676 ps | 225 ps |
 
+At the crossings of the corners (`--at` on the same bench, passives as at the named corner) D is 1.49 ns at fast and 0 C, 1.30 ns at fast and 1.08 V, 1.92 ns at slow and 85 C and 2.08 ns at slow and 1.32 V, and the longest ignored pulse 1.20 to 1.95 ns. No mismatch run of the delay was made.
+
 
 ## Conversion control
 
