@@ -15,7 +15,8 @@ C {lab_pin.sym} 20 90 0 1 {name=l1 lab=ramp}
 C {lab_pin.sym} -20 60 0 0 {name=l2 lab=pd}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vddd}
 C {lab_pin.sym} 20 60 0 1 {name=l4 lab=vddd}
-T {restores the ramp within about 50 ps of pd falling, so a short pulse leaves nothing behind} 60 20 0 0 0.2 0.2 {}
+T {restores an empty ramp to 90 % of vddd 0.3 to 0.8 ns after pd falls;
+a pulse shorter than D leaves the ramp above the threshold} 60 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 60 0 0 {name=Mswitch l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 30 0 1 {name=l5 lab=ramp}
 C {lab_pin.sym} 680 60 0 0 {name=l6 lab=pd}
