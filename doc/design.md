@@ -60,7 +60,7 @@ vtail is an NMOS diode of 10u/0.13u at 100 uA with 0.15 pF of cap_cmim, the refe
 
 In power-down a PMOS routes iref into the array's reference diode alone, which holds vbias within 7 mV of its active value. The divider's tails are pulled to vss with vtail. Each latch load has its own PMOS header: the one above the output that an NMOS pulls low opens in power-down, and the other stays on and holds its output at vddd, so each latch rests with one output low and one high and no path from vddd to vss. The release then starts each latch from a full imbalance rather than from its balanced point. The latch clock devices take vtail directly: a switch from vtail to their bias would have to pass 0.58 V at slow, where neither an NMOS nor a PMOS with a 1.08 V gate drive conducts. The clock buffers hold ck and tap low. In each driver, series devices cut the output stages from vddd and vlow and separate NMOS clamp gp and gn to vss, so no cell conducts and vlow keeps its charge. A keeper of about 1.7 uA (a 1 uA replica and a sub-microamp pull-up) holds vlow within about 12 mV of its active value through an unlimited sleep. The conversion control is held in reset.
 
-The analog blocks take their power-down from the logic's clock_run output rather than from pd, so that they stop only after the clk_out gate has closed (see below). clock_run is active high, so a logic output still low at power-up leaves the analog powered down. The gate closes only while ck0 is low, though, and a link often stops its clock before it sleeps. If the input clock stops with ck0 high, clock_run stays high. The analog power-down therefore also follows pd once pd has been high for a delay D: analog_pd = not clock_run, or pd and the delayed pd, made with two kit NAND gates (sg13g2_nand2_1 and sg13g2_nand2_2) at the top level. D is longer than a ck0 high phase and the gate's closing, so a running clock still closes the gate first and no clk_out pulse is cut. The AND with pd itself makes the release immediate, whatever the delay does after pd falls.
+The analog blocks take their power-down from the logic's clock_run output rather than from pd, so that they stop only after the clk_out gate has closed (see below). clock_run is active high, so a logic output still low at power-up leaves the analog powered down. The gate closes only while ck0 is low, though, and a link often stops its clock before it sleeps. If the input clock stops with ck0 high, clock_run stays high. The analog power-down therefore also follows pd once pd has been high for a delay D: analog_pd = not clock_run, or pd and the delayed pd, made with two kit NAND gates (sg13g2_nand2_1 and sg13g2_nand2_2) at the top level. D is longer than a ck0 high phase and the gate's closing, so a running clock still closes the gate first and no clk_out pulse is cut. The AND with pd itself makes the release immediate, whatever the delay does after pd falls. The release now passes a NAND rather than an inverter: in `signoff sim signoff/avelane.toml sleep_wake --corner tt` the wake is 7.69 ns, as before (7.7 ns in the CI run of commit d7480a1), but the first regular phase edge comes one slot later, 2.05 ns after release against 1.80 ns, on a row that was already unmet.
 
 The delay (xschem/pd_delay.sch) is a 30 fF cap_cmim ramp, precharged to vddd by a PMOS while pd is low and discharged while pd is high by an NMOS of the cells' length at 1/15 of a cell's width, whose gate is vbias. It therefore sinks about 17 uA that follow the bench reference rather than the corner, and vbias is held in power-down. An inverter near vddd/2 and two more stages square the output. When pd falls the PMOS restores the ramp (an empty one to 90 % of vddd in 0.3 to 0.8 ns, in scratch runs of the leaf), so a pd pulse shorter than D, which leaves the ramp above the threshold, is forgotten, and the delay acts on assertion only. Once the ramp is empty no current flows. A sink gated from pd itself spread D by a factor of 2.2 from slow to fast in scratch runs of the leaf alone; from vbias the spread is 1.5.
 
