@@ -108,3 +108,14 @@ The first drawn array returned its 64 sources through the 0.6 um Metal1 tap rail
 ## Ground straps loading the outputs
 
 The first version of those straps had its Metal3 to Metal5 pads 0.3 um from the Metal4 output buses and TopMetal1 straps 9 um wide across every rail. The extraction then gave 394 fF on outp and 393 fF on outn against 242 and 241 fF before, nearly all of it to vss. With the pads 1.2 um from the buses and TopMetal1 running down the columns between the buses rather than across them, the outputs carry 279 and 278 fF, and the source spread is 0.079 mV rather than 0.088 mV.
+## Analog left on by a stopped clock
+
+The analog blocks took their power-down only from the logic's clock_run, which falls once the clk_out gate has closed, and the gate closes only while ck0 is low. With the input clock stopped and ck0 high, pd left the analog at full power (about 26 mA at typical in the stopped-clock bench before the analog stops). The analog power-down now also follows pd after a delay of 1.4 to 2.2 ns (xschem/pd_delay.sch), combined as not clock_run, or pd and the delayed pd, so a running clock still closes the gate first and the release stays immediate.
+
+## Power-down delay spread with the corner
+
+The first delay discharged its ramp through an NMOS whose gate was pd itself. Its current followed the process, supply and temperature together, so D came out 2.2 times longer at slow than at fast in scratch runs of the leaf alone, and 1 to 3 ns left about 15 % at each end. The sink now takes its gate from vbias, at the cells' length and 1/15 of a cell's width, so its current follows the bench reference, and D spans 1.42 to 2.19 ns across the three corners.
+
+## Stopped-clock bench and the held divider
+
+The first stopped-clock decks stopped the input, sampled ck0 0.55 ns later and, where ck0 was at the wrong level, added one more input period before raising pd 1.5 ns after the stop. At slow ck0 follows a rising input edge by 0.48 ns, which left 56 ps before the sample. At fast the present divider, its input held, lost its state about 0.9 ns after the last edge: ck0 rose with no input edge, clk_out gave one pulse with pd low, and the ck0-low run found ck0 high when pd rose. The AC coupling of its clock devices (about 0.7 ns) lets both latches' clock gates settle at vtail, after which all four phases drift high. The decks now sample ck0 0.9 ns before the stop and, where needed, cancel the input period before the last, so the last edge always falls at the stop and pd rises 0.7 ns after it, between ck0 settling at slow and the drift at fast. The first post step also looked for a still input from 1 ns before pd, where the added period ends, and rejected a good run at typical; it now checks from pd's rise.
