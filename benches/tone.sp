@@ -17,7 +17,7 @@ xsource clk_out code[0] code[1] code[2] code[3] code[4] code[5] code[6] code[7] 
 .control
 set num_threads=1
 save v(outp) v(outn) v(clk_out) v(rst_n)
-tran 1p 53n 0 5p
+tran 50p 53n
 let vdiff = v(outp) - v(outn)
 let reset = v(rst_n)
 set wr_singlescale
