@@ -152,3 +152,34 @@ Long records run on the model alone as make targets: `make model-spectrum PARAME
 ## Simulation cost
 
 A whole-DAC transient costs about 30 ms of CPU per Newton iteration, nearly all of it device evaluation, so the 53 ns tone run takes about 28 minutes at typical in a loaded CI run (the CI run of commit d7480a1). The KLU solver is used in every run. ngspice tightens the truncation-error tolerance of any circuit with XSPICE devices, and the configuration restores the usual value (xtrtol=7), which cuts the time points of a clocked run by about 40 %.
+
+## CI time
+
+A whole CI run is about its CPU total over the cores, since signoff runs every bench, corner, mismatch sample and planted fault as its own process. The budget is 300 CPU-minutes and the goal 240. Each bench's CPU was measured on one run at its slowest locked corner with `signoff sim signoff/avelane.toml BENCH --corner slow -j 1` (power at typical, its one corner; the array bench with `--samples 2`), on this machine while other work loaded it, so single figures scatter by about 10 %.
+
+| Bench | Runs in a whole run | CPU per run (min), before | After | Total (min), before | After |
+|---|---|---|---|---|---|
+| static | 26: three corners, 20 samples, the cell-sizing fault at three corners | 2.1 | 2.1 | 53 | 53 |
+| phases | 26: three corners, 20 samples, the clock-buffer fault at three corners | 3.6 | 3.6 | 92 | 92 |
+| tone | 4: three corners and the crossed row at ss and 85 C | 26.2 | 17.0; 15.3 at the crossed row | 105 | 66 |
+| model | 6: three corners, the cell-sizing fault at three corners | 1.9 | 1.9 | 11 | 11 |
+| wake | 3 | 35.4 | 35.4 | 106 | 106 |
+| sleep_wake | 3 | 9.6 | 9.6 | 29 | 29 |
+| power | 1, at typical | 22.8 (CI run of commit d7480a1) | 10.7 | 23 | 11 |
+| driver | 3 | 3.2 | 3.2 | 10 | 10 |
+| array (cell_array) | 20 samples | 0.1 | 0.1 | 2 | 2 |
+| Sum | | | | 431 | 380 |
+
+logic (two runs, with its planted fault) and flow (one run) come on top, with the build, the unit tests and the array's DRC, LVS and extraction. The cuts leave the simulations near 380 CPU-minutes at these figures, still over the budget; the largest parts left are the wake (106), the phases with their samples and fault (92), the tone (66) and the static sweep (53).
+
+The cuts kept, each checked at one corner against the run before it:
+
+- Tone: no 5 ps cap on the time step, which had held 9,300 of the run's 13,400 time points at the cap. At slow the run fell from 26.2 to 17.0 CPU-minutes and from 13,407 to 5,927 time points; the SNDR went from 26.53 to 26.44 dB, the code errors stayed 0 and the full scale went from 365.4 to 365.6 mV. The two waveforms differ by 2.1 mV rms, most of it a 4 ps shift of the output against clk_out, which moves the delay search's pick from 340 to 330 ps.
+- Tone: the model's block runs and the model itself only where a row reads the model's figures. The crossed row at ss and 85 C reads code errors alone, so that run skips them: with the uncapped step it took 15.3 CPU-minutes and gave 26.43 dB, no code error and 342.0 mV. At slow the four block runs took 1.3 CPU-minutes. The crossed run before the cuts was not measured here; the table counts it at the slow run's 26.2.
+- Power: no 5 ps cap on the time step. At typical the run fell from 22.8 CPU-minutes (the loaded CI run of commit d7480a1) to 10.7, with 40.18 mW against 40.12 mW and no code error.
+
+Tried and not kept:
+
+- Wake: the clock from B sources, the same 30 ps edges through the same 50 ohm, with no breakpoints in power-down. At slow it halved the power-down time points (10,955 to 5,436), but devices that are off cost little per point, and the run went from 35.4 to 30.2 CPU-minutes. The wake time, clock start and clk_out pulse stayed the same, but the power-down current moved from 1.15 to 1.43 uA, because its mean samples the current on a fixed 50 ps grid, ten points at the same phases of every clock period, and the clock's edge currents fall on those points differently with other time steps. With the breakpoints kept over that 100 ns window the figure stayed at 1.15 uA and the run took 37.3 CPU-minutes, no gain.
+- Static sweep: raising the iteration limit of a DC point (itl2) and device bypass left the sweep's 4,128 Newton iterations at slow about the same (4,436 and 4,128) and its CPU within the scatter; each of the 64 points needs about 65 iterations of 25 ms.
+- The array bench needed no cut: a sample takes 6 to 8 CPU-seconds, extraction included.
