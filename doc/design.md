@@ -155,7 +155,7 @@ A whole-DAC transient costs about 30 ms of CPU per Newton iteration, nearly all 
 
 ## CI time
 
-A whole CI run is about its CPU total over the cores, since signoff runs every bench, corner, mismatch sample and planted fault as its own process. The budget is 300 CPU-minutes and the goal 240. Each bench's CPU was measured on one run at its slowest locked corner with `signoff sim signoff/avelane.toml BENCH --corner slow -j 1` (power at typical, its one corner; the array bench with `--samples 2`), on this machine while other work loaded it, so single figures scatter by about 10 %.
+A whole CI run is about its CPU total over the cores, since signoff runs every bench, corner, mismatch sample and planted fault as its own process. The budget is 300 CPU-minutes and the goal 240. Each bench's CPU was measured on one run at the slow corner with `signoff sim signoff/avelane.toml BENCH --corner slow -j 1` (power at typical, its one corner; the array bench with `--samples 2`; logic and flow, which have no corner, as they are), on this machine while other work loaded it, so single figures scatter by about 10 %. The static sweep took 1.6 CPU-minutes at typical, where its 20 samples run, against 2.1 at slow.
 
 | Bench | Runs in a whole run | CPU per run (min), before | After | Total (min), before | After |
 |---|---|---|---|---|---|
@@ -168,9 +168,11 @@ A whole CI run is about its CPU total over the cores, since signoff runs every b
 | power | 1, at typical | 22.8 (CI run of commit d7480a1) | 10.7 | 23 | 11 |
 | driver | 3 | 3.2 | 3.2 | 10 | 10 |
 | array (cell_array) | 20 samples | 0.1 | 0.1 | 2 | 2 |
-| Sum | | | | 431 | 380 |
+| logic | 2, with its planted fault | 0.04 | 0.04 | 0.1 | 0.1 |
+| flow | 1 | 6.3 | 6.3 | 6 | 6 |
+| Sum | | | | 437 | 386 |
 
-logic (two runs, with its planted fault) and flow (one run) come on top, with the build, the unit tests and the array's DRC, LVS and extraction. The cuts leave the simulations near 380 CPU-minutes at these figures, still over the budget; the largest parts left are the wake (106), the phases with their samples and fault (92), the tone (66) and the static sweep (53).
+The build, the unit tests and the array's DRC, LVS and extraction come on top. The cuts leave the benches near 386 CPU-minutes at these figures, still over the budget; the largest parts left are the wake (106), the phases with their samples and fault (92), the tone (66) and the static sweep (53).
 
 The cuts kept, each checked at one corner against the run before it:
 
