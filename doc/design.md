@@ -161,7 +161,7 @@ A whole CI run is about its CPU total over the cores, since signoff runs every b
 |---|---|---|---|---|---|
 | static | 26: three corners, 20 samples, the cell-sizing fault at three corners | 2.1 | 2.1 | 53 | 53 |
 | phases | 26: three corners, 20 samples, the clock-buffer fault at three corners | 3.6 | 3.6 | 92 | 92 |
-| tone | 4: three corners and the crossed row at ss and 85 C | 26.2 | 17.0; 15.3 at the crossed row | 105 | 66 |
+| tone | 4: three corners and the crossed row at ss and 85 C | 26.2 | 17.0; 20.1 at typical; 15.3 at the crossed row | 105 | 72 |
 | model | 6: three corners, the cell-sizing fault at three corners | 1.9 | 1.9 | 11 | 11 |
 | wake | 3 | 35.4 | 35.4 | 106 | 106 |
 | sleep_wake | 3 | 9.6 | 9.6 | 29 | 29 |
@@ -170,13 +170,13 @@ A whole CI run is about its CPU total over the cores, since signoff runs every b
 | array (cell_array) | 20 samples | 0.1 | 0.1 | 2 | 2 |
 | logic | 2, with its planted fault | 0.04 | 0.04 | 0.1 | 0.1 |
 | flow | 1 | 6.3 | 6.3 | 6 | 6 |
-| Sum | | | | 437 | 386 |
+| Sum | | | | 437 | 392 |
 
-The build, the unit tests and the array's DRC, LVS and extraction come on top. The cuts leave the benches near 386 CPU-minutes at these figures, still over the budget; the largest parts left are the wake (106), the phases with their samples and fault (92), the tone (66) and the static sweep (53).
+The build, the unit tests and the array's DRC, LVS and extraction come on top. The cuts leave the benches near 392 CPU-minutes at these figures (the tone at fast counted at typical's 20.1), still over the budget; the largest parts left are the wake (106), the phases with their samples and fault (92), the tone (72) and the static sweep (53).
 
 The cuts kept, each checked at one corner against the run before it:
 
-- Tone: no 5 ps cap on the time step, which had held 9,300 of the run's 13,400 time points at the cap. At slow the run fell from 26.2 to 17.0 CPU-minutes and from 13,407 to 5,927 time points; the SNDR went from 26.53 to 26.44 dB, the code errors stayed 0 and the full scale went from 365.4 to 365.6 mV. The two waveforms differ by 2.1 mV rms, most of it a 4 ps shift of the output against clk_out, which moves the delay search's pick from 340 to 330 ps.
+- Tone: no 5 ps cap on the time step, which had held 9,300 of the run's 13,400 time points at the cap. At slow the run fell from 26.2 to 17.0 CPU-minutes and from 13,407 to 5,927 time points; the SNDR went from 26.53 to 26.44 dB, the code errors stayed 0 and the full scale went from 365.4 to 365.6 mV. The two waveforms differ by 2.1 mV rms, most of it a 4 ps shift of the output against clk_out, which moves the delay search's pick from 340 to 330 ps. At typical the uncapped run took 20.1 CPU-minutes with its block runs and gave 27.01 dB, no code error and a model error of -0.02 dB, against 27.03 dB, none and -0.05 dB with the cap in the CI run of commit d7480a1.
 - Tone: the model's block runs and the model itself only where a row reads the model's figures. The crossed row at ss and 85 C reads code errors alone, so that run skips them: with the uncapped step it took 15.3 CPU-minutes and gave 26.43 dB, no code error and 342.0 mV. At slow the four block runs took 1.3 CPU-minutes. The crossed run before the cuts was not measured here; the table counts it at the slow run's 26.2.
 - Power: no 5 ps cap on the time step. At typical the run fell from 22.8 CPU-minutes (the loaded CI run of commit d7480a1) to 10.7, with 40.18 mW against 40.12 mW and no code error.
 
