@@ -2,10 +2,9 @@
 
 .include $ROOT/spice/subdac_drivers.spice
 
-* Supplies, each clock block with its own ammeter. The run starts from zero with the supplies rising in
-* 0.2 ns and pd high, and releases pd at 0.5 ns. An operating point in power-down does not converge at
-* slow, because the drivers' latch nodes float while ck and cl are low.
-vdd vddd_bench 0 pwl(0 0 0.2n {vdd})
+* Supplies, each clock block with its own ammeter. The run starts from the power-down operating point
+* and releases pd at 0.5 ns, as the chip wakes.
+vdd vddd_bench 0 {vdd}
 vdivider vddd_bench vddd_divider 0
 vclock0 vddd_bench vddd_clock0 0
 vclock1 vddd_bench vddd_clock1 0
@@ -13,8 +12,7 @@ vclock2 vddd_bench vddd_clock2 0
 vclock3 vddd_bench vddd_clock3 0
 vdrivers vddd_bench vddd 0
 vss vss 0 0
-vlow vlow 0 pwl(0 0 0.2n 0.85)
-vpower_down power_down 0 pwl(0 0 0.2n {vdd} 0.5n {vdd} 0.53n 0)
+vpower_down power_down 0 pwl(0 {vdd} 0.5n {vdd} 0.53n 0)
 rpower_down power_down pd 50
 xpower_down pd_n pd vddd vss sg13g2_inv_2
 
@@ -24,10 +22,13 @@ vclock_n source_n 0 pulse({vdd-0.05} {vdd-0.45} 0 30p 30p 220p 500p)
 rsource_p source_p clk_p 50
 rsource_n source_n clk_n 50
 
-* tail bias as the bias mirror makes it: 100 uA into an NMOS diode, switched off in power-down, where
-* the divider pulls vtail to vss
-ireference vddd_bench vtail pwl(0 0 0.5n 0 0.53n 100u)
-XMtail_diode vtail vtail vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
+* bench reference into the bias mirror, which makes vtail and vlow as in the chip
+vreference reference_supply 0 {vdd}
+ireference reference_supply iref 100u
+xbias iref pd vddd_bench vddd_bench vss vbias vlow vtail bias_mirror
+* the array's reference diode and its cells' gates on vbias
+XMreference vbias vbias vss vss sg13_lv_nmos w=12u l=0.72u ng=2 m=1
+xcell_gates vbias vss cparasitic C=14p
 
 xdivider clk_p clk_n vtail pd vddd_divider vss i_p i_n q_p q_n quadrature_divider
 xclock0 i_p i_n pd vddd_clock0 vss ck0 tap0 clock_buffer
@@ -200,21 +201,24 @@ xgate_n3_14 gn3_14 vss cparasitic C=12f
 xgate_p3_15 gp3_15 vss cparasitic C=12f
 xgate_n3_15 gn3_15 vss cparasitic C=12f
 
+* KLU fails the power-down operating point of this deck at slow, where Sparse finds it in seconds.
+.options sparse
+
 .control
 set num_threads=1
-save i_p i_n q_p q_n ck0 ck1 ck2 ck3 i(vdivider) i(vclock0) i(vclock1) i(vclock2) i(vclock3)
-tran 5p 10n uic
-meas tran divider_a avg i(vdivider) from=6n to=10n
-meas tran clock0_a avg i(vclock0) from=6n to=10n
-meas tran clock1_a avg i(vclock1) from=6n to=10n
-meas tran clock2_a avg i(vclock2) from=6n to=10n
-meas tran clock3_a avg i(vclock3) from=6n to=10n
+save i_p i_n q_p q_n ck0 ck1 ck2 ck3 vtail i(vdivider) i(vclock0) i(vclock1) i(vclock2) i(vclock3)
+tran 5p 8n
+meas tran divider_a avg i(vdivider) from=4n to=8n
+meas tran clock0_a avg i(vclock0) from=4n to=8n
+meas tran clock1_a avg i(vclock1) from=4n to=8n
+meas tran clock2_a avg i(vclock2) from=4n to=8n
+meas tran clock3_a avg i(vclock3) from=4n to=8n
 let divider_current = divider_a * 1e3
 let clock_current = max(max(clock0_a, clock1_a), max(clock2_a, clock3_a)) * 1e3
 echo "divider_ma = $&divider_current"
 echo "clock_buffer_ma = $&clock_current"
 set wr_singlescale
 set wr_vecnames
-wrdata phases.txt i_p i_n q_p q_n ck0 ck1 ck2 ck3
+wrdata phases.txt i_p i_n q_p q_n ck0 ck1 ck2 ck3 vtail
 .endc
 .end

@@ -18,7 +18,7 @@ xsource clk_out code[0] code[1] code[2] code[3] code[4] code[5] code[6] code[7] 
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(pd) v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(xdut.i_p) v(xdut.i_n) v(xdut.q_p) v(xdut.q_n)
+save v(outp) v(outn) v(pd) v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(xdut.i_p) v(xdut.i_n) v(xdut.q_p) v(xdut.q_n) v(xdut.vtail)
 tran 50p 37n
 let vdiff = v(outp) - v(outn)
 let pd = v(pd)
@@ -28,8 +28,9 @@ let ck2 = v(xdut.ck2)
 let ck3 = v(xdut.ck3)
 let divider_i = v(xdut.i_p) - v(xdut.i_n)
 let divider_q = v(xdut.q_p) - v(xdut.q_n)
+let vtail = v(xdut.vtail)
 set wr_singlescale
 set wr_vecnames
-wrdata sleep_wake.txt vdiff pd ck0 ck1 ck2 ck3 divider_i divider_q
+wrdata sleep_wake.txt vdiff pd ck0 ck1 ck2 ck3 divider_i divider_q vtail
 .endc
 .end

@@ -49,6 +49,19 @@ def spacing_errors(edges, settle, spacing=SPACING, cycles=2):
     return np.array(errors)
 
 
+def mean_spacing_errors(edges, settle, spacing=SPACING, cycles=2):
+    """Mean signed deviation from the nominal spacing of each phase k to phase k+1 (phase 3 to phase 0)."""
+    kept = settled(edges, settle, cycles)
+    means = []
+    for index, phase in enumerate(kept):
+        following = kept[(index + 1) % 4]
+        errors = [following[following > edge][0] - edge - spacing for edge in phase if np.any(following > edge)]
+        if len(errors) < cycles:
+            raise MeasurementError(f"only {len(errors)} spacings from phase {index} after {settle * 1e9:g} ns")
+        means.append(float(np.mean(errors)))
+    return np.array(means)
+
+
 def worst_spacing_error(edges, settle, spacing=SPACING):
     errors = spacing_errors(edges, settle, spacing)
     return float(np.max(np.abs(errors)))
@@ -80,3 +93,34 @@ def worst_delay_step(delays):
     """Largest difference of the delays of adjacent phases (phase 3 to phase 0 included)."""
     delays = np.asarray(delays, dtype=float)
     return float(np.max(np.abs(np.roll(delays, -1) - delays)))
+
+
+def high_times(time, clocks, vdd, settle, cycles=2):
+    """Mean high time of each phase: from each rising crossing of vdd/2 after settle to the next falling one.
+
+    A phase whose rising and falling edges do not alternate, or whose high time is a period or more, fails.
+    """
+    if len(clocks) != 4:
+        raise MeasurementError(f"expected four phases, got {len(clocks)}")
+    times = []
+    for index, clock in enumerate(clocks):
+        rises = crossings(time, clock, vdd / 2, rising=True)
+        falls = crossings(time, clock, vdd / 2, rising=False)
+        rises = rises[rises >= settle]
+        widths = []
+        for rise in rises:
+            later = falls[falls > rise]
+            if later.size:
+                widths.append(later[0] - rise)
+        if len(widths) < cycles:
+            raise MeasurementError(f"phase {index} has {len(widths)} whole high pulses after {settle * 1e9:g} ns")
+        widths = np.array(widths)
+        if np.any(widths >= 4 * SPACING):
+            raise MeasurementError(f"phase {index} stays high for a period or more")
+        times.append(float(widths.mean()))
+    return np.array(times)
+
+
+def spread(values):
+    values = np.asarray(values, dtype=float)
+    return float(values.max() - values.min())

@@ -11,6 +11,9 @@ LEAKAGE_WINDOW = 100e-9
 SETTLED_TAIL_SLOTS = 8
 PHASE_TOLERANCE = 25e-12
 REGULAR_EDGES = 8
+# The pipeline takes 5 ns from the input register to a lane's window, and the input register first
+# captures on a phase-0 edge after release, so no data reaches the output within 5 ns of release.
+DATA_FREE_WINDOW = 5e-9
 
 
 def slot_points(phase_edges, start, stop, period=SAMPLE_PERIOD):
@@ -126,3 +129,37 @@ def mean_current(time, current, stop, window=LEAKAGE_WINDOW):
 
 def phase_rising_edges(time, clocks, vdd):
     return [crossings(time, clock, vdd / 2, rising=True) for clock in clocks]
+
+
+def release_excursion(time, value, release, window=DATA_FREE_WINDOW):
+    """Largest distance of the output from the balanced zero between release and the first possible data slot."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if release < time[0] or release + window > time[-1]:
+        raise MeasurementError("the run does not cover the window after release")
+    inside = (time >= release) & (time <= release + window)
+    if np.count_nonzero(inside) < 10:
+        raise MeasurementError("too few points after release")
+    return float(np.max(np.abs(value[inside])))
+
+
+def settle_within(time, value, start, tolerance, window=SETTLED_WINDOW):
+    """Seconds from start until value stays within tolerance of its mean over the run's last window.
+
+    That mean counts as the final value only if the value drifts less than a fifth of the tolerance across the window.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if start < time[0] or start > time[-1] - window:
+        raise MeasurementError("the run does not reach a window after the start")
+    last = time >= time[-1] - window
+    final = value[last].mean()
+    drift = np.polyfit(time[last], value[last], 1)[0] * window
+    if abs(drift) > tolerance / 5:
+        raise MeasurementError(f"the value still drifts {drift * 1e3:.2f} mV in its last window")
+    off = (np.abs(value - final) > tolerance) & (time >= start)
+    if np.any(off[last]):
+        raise MeasurementError("the value is not settled in its last window")
+    if not np.any(off):
+        return 0.0
+    return float(time[np.nonzero(off)[0][-1] + 1] - start)

@@ -9,7 +9,8 @@ import tomllib
 from pathlib import Path
 
 from measure.table import MeasurementError, read_table, run_command
-from measure.wake import mean_current, phase_rising_edges, phase_start, shortest_pulse, wake_after_power_down
+from measure.wake import (mean_current, phase_rising_edges, phase_start, release_excursion, shortest_pulse,
+                          wake_after_power_down)
 
 ROOT = Path(__file__).resolve().parents[1]
 WAKE_DECK = "benches/wake.sp"
@@ -126,6 +127,7 @@ def measure(folder, config="signoff/avelane.toml"):
         "wake_ns": wake_time * 1e9,
         "phase_start_ns": phase_start(edges, release, time[-1]) * 1e9,
         "settled_mv": settled * 1e3,
+        "wake_glitch_mv": release_excursion(time, wake["vdiff"], release) * 1e3,
         "clock_out_pulse_ps": shortest_pulse(time, wake["clock_out"], vdd) * 1e12,
         "dac_pd_current_ua": dac_current * 1e6,
         "logic_leakage_ua": logic_current * 1e6,

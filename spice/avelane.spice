@@ -26,8 +26,12 @@ xtap3 logic_ck3 tap3 vddd vss sg13g2_buf_4
 * is stopped with ck0 high. analog_pd = not clock_run, or pd and the delayed pd.
 xpd_delay pd vbias vddd vss pd_delayed pd_delay
 xpd_held pd_held_n pd pd_delayed vddd vss sg13g2_nand2_1
-xanalog_pd analog_pd clock_run pd_held_n vddd vss sg13g2_nand2_2
-xpower_down pd_n analog_pd vddd vss sg13g2_inv_2
+xanalog_pd analog_pd_gate clock_run pd_held_n vddd vss sg13g2_nand2_2
+* The clock path's headers take about 1 pF of gates on analog_pd, which an inv_2 released over a
+* nanosecond; the buffers bring its edge under 0.1 ns.
+xanalog_pd_invert analog_run analog_pd_gate vddd vss sg13g2_inv_2
+xanalog_pd_drive analog_pd analog_run vddd vss sg13g2_inv_8
+xpower_down pd_n analog_pd vddd vss sg13g2_inv_8
 
 * conversion control
 xlogic logic_ck0 logic_ck1 logic_ck2 logic_ck3 rst_n pd code[0] code[1] code[2] code[3] code[4] code[5] code[6] code[7] code[8] code[9] code[10] code[11] code[12] code[13] code[14] code[15]

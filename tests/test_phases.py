@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.phases import (DIVIDER_PHASES, buffer_delays, differential_edges, rising_edges, spacing_errors,
+from measure.phases import (DIVIDER_PHASES, buffer_delays, differential_edges, high_times, mean_spacing_errors,
+                            rising_edges, spacing_errors, spread,
                             worst_delay_step, worst_spacing_error)
 from measure.table import MeasurementError
 
@@ -216,7 +217,11 @@ def test_post_splits_the_error_between_divider_and_buffers(tmp_path):
     done = run_post(tmp_path, table_text(divider_shifts=(0, 1.5e-12, 0, 0), clock_shifts=(0, 0, 0, 2.5e-12)))
     assert done.returncode == 0, done.stderr
     found = figures(done)
-    assert set(found) == {"spacing_error_ps", "divider_spacing_error_ps", "buffer_spacing_error_ps"}
+    assert {"spacing_error_ps", "divider_spacing_error_ps", "buffer_spacing_error_ps", "pulse_spread_ps"} <= set(found)
+    assert {f"spacing{index}_error_ps" for index in range(4)} <= set(found)
+    assert {f"high_time{index}_ps" for index in range(4)} <= set(found)
+    assert found["spacing2_error_ps"] == pytest.approx(2.5, abs=0.05)
+    assert found["spacing3_error_ps"] == pytest.approx(-2.5, abs=0.05)
     assert found["divider_spacing_error_ps"] == pytest.approx(1.5, abs=0.05)
     assert found["buffer_spacing_error_ps"] == pytest.approx(2.5, abs=0.05)
     # phase 3 late by 2.5 ps at the clock inputs, phase 1 by 1.5 ps
@@ -248,3 +253,54 @@ def test_post_fails_on_a_stuck_divider_output(tmp_path):
     done = run_post(tmp_path, "\n".join(stuck) + "\n")
     assert done.returncode != 0
     assert "divider_spacing_error_ps" not in done.stdout
+
+
+def pulses(highs, vdd=1.2, stop=8e-9, step=1e-12, edge=30e-12):
+    """Four clocks rising at k x 250 ps every 1 ns, clock k staying high for highs[k]."""
+    time = np.arange(0, stop, step)
+    waves = []
+    for phase, high in enumerate(highs):
+        value = np.zeros_like(time)
+        for rise in np.arange(phase * SPACING, stop, 4 * SPACING):
+            value = np.maximum(value, np.clip((time - rise) / edge + 0.5, 0, 1) * np.clip((rise + high - time) / edge + 0.5, 0, 1))
+        waves.append(vdd * value)
+    return time, waves
+
+
+def test_high_times_are_measured_per_lane():
+    time, waves = pulses((500e-12, 510e-12, 495e-12, 500e-12))
+    found = high_times(time, waves, 1.2, SETTLE)
+    assert found == pytest.approx([500e-12, 510e-12, 495e-12, 500e-12], abs=0.2e-12)
+    assert spread(found) == pytest.approx(15e-12, abs=0.3e-12)
+
+
+@pytest.mark.parametrize("highs", [(520e-12, 500e-12, 500e-12, 480e-12), (480e-12, 500e-12, 500e-12, 520e-12)])
+def test_spread_is_the_same_in_either_order(highs):
+    time, waves = pulses(highs)
+    assert spread(high_times(time, waves, 1.2, SETTLE)) == pytest.approx(40e-12, abs=0.3e-12)
+
+
+def test_inverted_clock_gives_its_low_time():
+    time, waves = pulses((600e-12, 600e-12, 600e-12, 600e-12))
+    inverted = [1.2 - wave for wave in waves]
+    assert high_times(time, inverted, 1.2, SETTLE) == pytest.approx([400e-12] * 4, abs=0.3e-12)
+
+
+def test_clock_stuck_high_fails():
+    time, waves = pulses((500e-12,) * 4)
+    waves[2] = np.full_like(time, 1.2)
+    with pytest.raises(MeasurementError):
+        high_times(time, waves, 1.2, SETTLE)
+
+
+def test_three_clocks_fail_high_times():
+    time, waves = pulses((500e-12,) * 4)
+    with pytest.raises(MeasurementError):
+        high_times(time, waves[:3], 1.2, SETTLE)
+
+
+def test_mean_spacing_errors_carry_sign_and_phase():
+    means = mean_spacing_errors(ideal_edges((0, 2e-12, 0, 0)), SETTLE)
+    assert means == pytest.approx([2e-12, -2e-12, 0, 0], abs=1e-16)
+    means = mean_spacing_errors(ideal_edges((0, 0, 0, -3e-12)), SETTLE)
+    assert means == pytest.approx([0, 0, -3e-12, 3e-12], abs=1e-16)

@@ -3,7 +3,9 @@ import pytest
 
 from measure.record import SAMPLE_PERIOD
 from measure.table import MeasurementError
-from measure.wake import mean_current, phase_start, shortest_pulse, wake_after_power_down, wake_after_sleep
+from measure.wake import (mean_current, phase_start, release_excursion, settle_within, shortest_pulse,
+                          wake_after_power_down,
+                          wake_after_sleep)
 
 VDD = 1.2
 ENTER, RELEASE, STOP = 8e-9, 208e-9, 240e-9
@@ -181,3 +183,63 @@ def test_shortest_pulse_needs_whole_pulses():
     time = np.linspace(0, 5e-9, 501)
     with pytest.raises(MeasurementError):
         shortest_pulse(time, np.where(time > 1e-9, VDD, 0.0), VDD)
+
+
+def glitch_trace(depth, at, release=10e-9, data_at=17e-9, data=-0.1, stop=30e-9):
+    """Balanced zero after release, a triangular glitch of depth at release + at, then data from data_at."""
+    time = np.arange(0, stop, 5e-12)
+    value = np.where(time >= data_at, data, 0.0)
+    value = value + depth * np.clip(1 - np.abs(time - release - at) / 100e-12, 0, None)
+    return time, value, release
+
+
+def test_release_glitch_is_found():
+    time, value, release = glitch_trace(-0.11, 0.34e-9)
+    assert release_excursion(time, value, release) == pytest.approx(0.11, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.004, -0.009), (-0.009, 0.004)])
+def test_release_glitch_takes_the_larger_either_way(first, second):
+    time, value, release = glitch_trace(first, 0.5e-9)
+    value = value + second * np.clip(1 - np.abs(time - release - 2e-9) / 100e-12, 0, None)
+    assert release_excursion(time, value, release) == pytest.approx(0.009, rel=1e-3)
+
+
+def test_data_after_the_window_is_not_a_glitch():
+    time, value, release = glitch_trace(0.0, 1e-9, data_at=15.5e-9)
+    assert release_excursion(time, value, release) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_glitch_before_release_is_not_counted():
+    time, value, release = glitch_trace(0.05, -1e-9)
+    assert release_excursion(time, value, release) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_run_ending_inside_the_window_fails():
+    time, value, release = glitch_trace(0.01, 1e-9, stop=13e-9)
+    with pytest.raises(MeasurementError):
+        release_excursion(time, value, release)
+
+
+def exponential(tau, step, start=1e-9, stop=37e-9, final=0.48):
+    time = np.arange(0, stop, 10e-12)
+    value = final + np.where(time >= start, step * np.exp(-(time - start) / tau), 0.0)
+    return time, value
+
+
+def test_settling_of_a_known_exponential():
+    # 20 mV decaying with 2 ns is within 5 mV after 2 ns x ln 4
+    time, value = exponential(2e-9, 0.02)
+    assert settle_within(time, value, 1e-9, 0.005) == pytest.approx(2e-9 * np.log(4), abs=20e-12)
+
+
+@pytest.mark.parametrize("step", [0.02, -0.02])
+def test_settling_is_the_same_for_either_sign(step):
+    time, value = exponential(3e-9, step)
+    assert settle_within(time, value, 1e-9, 0.005) == pytest.approx(3e-9 * np.log(4), abs=20e-12)
+
+
+def test_settling_that_never_ends_fails():
+    time, value = exponential(30e-9, 0.05)
+    with pytest.raises(MeasurementError):
+        settle_within(time, value, 1e-9, 0.005)

@@ -61,26 +61,20 @@ T {The bench reference is the only current in power-down.
 Routing it with a PMOS lets the iref pin rise until the
 device conducts, because an NMOS pass at the 0.5 V level has
 almost no overdrive at 1.08 V.} -460 450 0 0 0.2 0.2 {}
-T {PMOS mirror for vtail and vlow, off in power-down} 640 -760 0 0 0.3 0.3 {}
+T {PMOS mirror for vlow, off in power-down} 640 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -650 0 0 {name=Mpmos_diode l=0.3u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -680 0 1 {name=l29 lab=vdda}
 C {lab_pin.sym} 680 -650 0 0 {name=l30 lab=pmos_gate}
 C {lab_pin.sym} 720 -620 0 1 {name=l31 lab=pmos_gate}
 C {lab_pin.sym} 720 -650 0 1 {name=l32 lab=vdda}
-T {100 uA at the first landing's 8.3 uA/um, so vtail and vlow
-keep their values; L 0.3 um keeps the gate line small} 790 -675 0 0 0.2 0.2 {}
+T {100 uA at the first landing's 8.3 uA/um, so vlow
+keeps its value; L 0.3 um keeps the gate line small} 790 -675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=Mpmos_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -530 0 1 {name=l33 lab=vdda}
 C {lab_pin.sym} 680 -500 0 0 {name=l34 lab=pd_n}
 C {lab_pin.sym} 720 -470 0 1 {name=l35 lab=pmos_gate}
 C {lab_pin.sym} 720 -500 0 1 {name=l36 lab=vdda}
 T {holds the gate line at vdda in power-down} 790 -525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -350 0 0 {name=Mtail_source l=0.3u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -380 0 1 {name=l37 lab=vdda}
-C {lab_pin.sym} 680 -350 0 0 {name=l38 lab=pmos_gate}
-C {lab_pin.sym} 720 -320 0 1 {name=l39 lab=vtail}
-C {lab_pin.sym} 720 -350 0 1 {name=l40 lab=vdda}
-T {the diode's width: 100 uA for the vtail diode} 790 -375 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=Mfollow_source l=0.3u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -230 0 1 {name=l41 lab=vdda}
 C {lab_pin.sym} 680 -200 0 0 {name=l42 lab=pmos_gate}
@@ -88,9 +82,9 @@ C {lab_pin.sym} 720 -170 0 1 {name=l43 lab=vlow}
 C {lab_pin.sym} 720 -200 0 1 {name=l44 lab=vdda}
 T {3 x the diode: 300 uA of follower bias} 790 -225 0 0 0.2 0.2 {}
 T {This mirror keeps the drain-voltage errors of the first
-landing on purpose: the divider is designed on the vtail
-they give at each corner. The cell current comes from the
-cascoded branch mirror instead.} 640 -90 0 0 0.2 0.2 {}
+landing on purpose: the vlow follower is designed on the
+bias it gives at each corner. The cell current comes from
+the cascoded branch mirror instead.} 640 -90 0 0 0.2 0.2 {}
 T {vbias diode branch} 640 80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=Mstiff l=0.72u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l45 lab=stiff_drain}
@@ -113,24 +107,15 @@ C {lab_pin.sym} 800 540 0 1 {name=l53 lab=vbias}
 C {lab_pin.sym} 800 600 0 1 {name=l54 lab=vss}
 T {2.4 pF beside 14 pF of cell gates: 125 ohm and a 2 ns time
 constant at typical} 870 545 0 0 0.2 0.2 {}
-T {vtail for the CML tails} 1740 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -650 0 0 {name=Mtail l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -680 0 1 {name=l55 lab=vtail}
-C {lab_pin.sym} 1780 -650 0 0 {name=l56 lab=vtail}
-C {lab_pin.sym} 1820 -620 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 1820 -650 0 1 {name=l58 lab=vss}
-T {the tails' reference: 100 uA in 10 um at the divider tails'
-0.13 um length, 10 uA/um} 1890 -675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -500 0 0 {name=Mtail_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -530 0 1 {name=l59 lab=vtail}
-C {lab_pin.sym} 1780 -500 0 0 {name=l60 lab=pd}
-C {lab_pin.sym} 1820 -470 0 1 {name=l61 lab=vss}
-C {lab_pin.sym} 1820 -500 0 1 {name=l62 lab=vss}
-T {pulls vtail to vss in power-down} 1890 -525 0 0 0.2 0.2 {}
+T {vtail for the CML tails: a filtered copy of vbias} 1740 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1800 -650 0 0 {name=Rtail w=0.5e-6 l=1.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -680 0 1 {name=l500 lab=vbias}
+C {lab_pin.sym} 1800 -620 0 1 {name=l501 lab=vtail}
+T {about 1 kohm: with the divider's 5 pF of tail gates a filter of several nanoseconds, so the tails' switching ripple reaches vbias 30 dB down. The tails are cell-source fingers at the cells' density, so vtail carries no DC current and follows vbias through power-down, where the bench reference holds it; the tails conduct the moment the clock path is released. Leaving triode then, they give back about 0.3 pC, which lifts vtail about 60 mV for about 10 ns (phases run at typical); the divider divides through it.} 1870 -675 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 -350 0 0 {name=Ctail model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -380 0 1 {name=l63 lab=vtail}
 C {lab_pin.sym} 1900 -320 0 1 {name=l64 lab=vss}
-T {0.15 pF: the 100 uA tail reference recharges it within about 1 ns of release; 0.94 pF held the divider below its swing for 5 ns} 1970 -375 0 0 0.2 0.2 {}
+T {0.15 pF beside the tails' own gates} 1970 -375 0 0 0.2 0.2 {}
 T {vlow: cell replica and PMOS follower} 1740 -230 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -120 0 0 {name=Mreplica_switch l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -150 0 1 {name=l65 lab=vdda}

@@ -55,12 +55,12 @@ C {lab_pin.sym} 680 520 0 0 {name=l26 lab=mirror}
 C {lab_pin.sym} 720 490 0 1 {name=l27 lab=vddd}
 C {lab_pin.sym} 720 520 0 1 {name=l28 lab=vddd}
 T {as Mmirror_d} 760 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 520 0 0 {name=Mhold l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 550 0 1 {name=l29 lab=amp}
-C {lab_pin.sym} 1380 520 0 0 {name=l30 lab=pd_b}
-C {lab_pin.sym} 1420 490 0 1 {name=l31 lab=vddd}
-C {lab_pin.sym} 1420 520 0 1 {name=l32 lab=vddd}
-T {holds amp high in power-down, so ck and tap are low} 1460 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 520 0 0 {name=Mhold l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 490 0 1 {name=l29 lab=amp}
+C {lab_pin.sym} 1380 520 0 0 {name=l30 lab=pd}
+C {lab_pin.sym} 1420 550 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 1420 520 0 1 {name=l32 lab=vss}
+T {holds amp low in power-down, so ck and tap are high and every driver latch is transparent, loading the logic's balanced zero before the release} 1460 480 0 0 0.2 0.2 {}
 T {CMOS buffering; each device in separate instances against the kit's length mismatch} -40 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=Mfirst_p[7:0] l=0.2u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 1 {name=l33 lab=first}

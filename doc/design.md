@@ -58,10 +58,34 @@ Both rows come from `signoff sim signoff/cell_array.toml source_network --corner
 
 | Block | Form | What it does |
 |---|---|---|
-| quadrature_divider | xschem | CML input buffer, AC-coupled through about 670 fF of cap_cmim to the clock devices (2u/0.2u, split into separate instances) of two CML latches in a divide-by-two loop with rppd loads behind split headers. Each latch stacks two levels above vss. 2.9 mA at typical, 2.1 mA at slow, 3.5 mA at fast. |
-| clock_buffer | xschem | CML to CMOS by an NMOS pair (eight 2u/0.2u instances a side) into a PMOS mirror, then CMOS stages of 0.2 um devices. Output ck drives 32 driver inputs and about 60 fF of line; tap has the polarity of ck and drives a kit sg13g2_buf_4 at the logic's clock pin. 1.24 mA at typical, 1.64 mA at fast. |
+| quadrature_divider | xschem | CML input buffer (2.4 mA tail, rppd loads behind a 60 ohm level-shift resistor) DC-coupled to the clock pairs of two CML latches in a divide-by-two loop. Every tail is a mirror of vtail at the cells' density: 2.4 mA for the input buffer and 1.2 mA for each latch. Each latch has rppd loads behind split headers. 4.3 mA at typical, 4.5 mA at slow, 5.3 mA at fast. |
+| clock_buffer | xschem | CML to CMOS by an NMOS pair (eight 2u/0.2u instances a side) into a PMOS mirror, then CMOS stages of 0.2 um devices. Output ck drives 32 driver inputs and about 60 fF of line; tap has the polarity of ck and drives a kit sg13g2_buf_4 at the logic's clock pin. 1.3 mA at typical, 1.0 mA at slow, 1.9 mA at fast. |
 
 One latch changes on the rising input edge and the other on the falling edge, so adjacent phases are half an input period apart plus the difference of the two latch delays. Every device on the clock path is split into separate instances, because the kit draws each instance's length with 2 nm sigma whatever its width. Phase 0 is I, phase 1 is Q, phase 2 is the inverse of I and phase 3 the inverse of Q.
+
+### Latch choice
+
+The first divider set each latch's current with clock devices biased near threshold, AC-coupled to its input buffer. Their current followed the input amplitude, the corner and each device's threshold, and the coupling network had to recharge after every release, so the divider started 1.8, 4.2 and 1.5 ns after release and its spacing sigma levelled off near 2 ps. The second divider stacks three levels under each latch's loads: a tail, the clock pair and the data and hold pairs. At 1.08 V that stack fits only if every level is wide and the clock pair's gates sit below the data pair's. The input buffer's loads therefore hang from a 60 ohm resistor that carries the whole tail, which puts the clock high level 0.2 V below vddd, and the data, hold and clock devices run at 20 to 40 uA/um.
+
+The choice was made from a DC operating point of one latch with the clock held (clk_p 0.4 V above clk_n through 50 ohm) and vtail from a diode at the cells' density, every gate at or below vddd:
+
+| Node (V) | ss, 1.08 V, 0 C | tt | ff, 1.32 V, 85 C |
+|---|---|---|---|
+| vtail | 0.485 | 0.433 | 0.377 |
+| clock high / low (input buffer outputs) | 0.855 / 0.518 | 0.986 / 0.647 | 1.114 / 0.789 |
+| latch output high / low | 1.080 / 0.684 | 1.199 / 0.810 | 1.316 / 0.946 |
+| data pair source | 0.350 | 0.501 | 0.665 |
+| latch tail drain | 0.193 | 0.355 | 0.532 |
+| input buffer tail drain | 0.218 | 0.365 | 0.523 |
+| divider current (mA) | 4.2 | 4.7 | 5.1 |
+
+At ss the latch tail keeps 0.19 V, the clock pair 0.16 V and the data pair 0.33 V, and the highest gate is the latch output at vddd.
+
+### Tail bias through power-down
+
+vtail is vbias itself, filtered by about 1 kohm of rppd, and every tail on it is a cell-source finger (L 0.72 um) at the cells' density. vtail therefore carries no DC current, needs no diode of its own and holds its value through any sleep, because the bench reference holds vbias in power-down. In power-down the divider's headers open and pull-downs hold the clock pairs' gates low, so every tail sits in triode with no current, and on release the tails conduct at once. Leaving triode they give back about 0.3 pC, which lifts vtail by about 60 mV; it decays through the filter with about 10 ns (phases run at typical), and the divider divides through it. The clock path's headers load the analog power-down net with about 1 pF, so the top level drives it through a kit sg13g2_inv_8, whose edge stays under 0.1 ns.
+
+In power-down each clock buffer holds amp low, so ck and tap are high. Every driver latch is then transparent and loads the logic's balanced zero, and whichever lanes are high when the divider starts present that zero rather than the last sample before power-down.
 
 ## Bias and power-down
 
@@ -69,11 +93,11 @@ The bench pushes 100 uA into iref. While active, iref enters an input diode and 
 
 Each output side sees its rsil termination in parallel with the 50 ohm load, and rsil moves with its sheet corner (6.02 to 7.98 ohm/sq) and by 3100 ppm/K, so a cell current fixed by the bench reference leaves the full scale 12 % low to 15 % high across the crossed corners. The NMOS scale pair that sets the stiffening branch is therefore degenerated: 1.4 kohm of rppd under its input device (0.14 V at 100 uA, far above the pair's Vgs mismatch) against 400 ohm of rsil and 216 ohm of rppd under the branch's scale device. The branch current, and with it the cell current, falls as rsil rises. All-rsil degeneration overcorrects, because the load side moves half as much as rsil; the rppd shares the corner's sheet shift, which takes back part of the tracking. The static bench gives a DAC full scale of 417, 429 and 397 mV at typical, slow and fast (the CI run of commit d7480a1) and 366 to 427 mV at the five crossed corners (`signoff sim` of the static bench on the scratch crossed-corner configuration with the schematic of commit cf1bcbf; blocks as schematics, the array extracted; doc/failures.md), against the project's row of 400 mV within 10 %. What remains is the cell current's own dependence on supply, ff at 1.08 V against 1.32 V, which no resistor ratio removes.
 
-vtail is an NMOS diode of 10u/0.13u at 100 uA with 0.15 pF of cap_cmim, the reference of the divider's tails and the bias of its latch clock devices. vlow comes from a replica of the cell (source and on switch) whose common source drives an 80u/0.13u PMOS follower, decoupled by 11.25 pF of cap_cmim. It sits one threshold above the cells' common source (0.84 V at typical) and sinks the falling gates' charge, rising about 20 mV for 100 uA.
+vlow comes from a replica of the cell (source and on switch) whose common source drives an 80u/0.13u PMOS follower, decoupled by 11.25 pF of cap_cmim. It sits one threshold above the cells' common source (0.84 V at typical) and sinks the falling gates' charge, rising about 20 mV for 100 uA. vtail is vbias through about 1 kohm of rppd (see Tail bias through power-down).
 
-In power-down a PMOS routes iref into the array's reference diode alone, which holds vbias within 7 mV of its active value. The divider's tails are pulled to vss with vtail. Each latch load has its own PMOS header: the one above the output that an NMOS pulls low opens in power-down, and the other stays on and holds its output at vddd, so each latch rests with one output low and one high and no path from vddd to vss. The release then starts each latch from a full imbalance rather than from its balanced point. The latch clock devices take vtail directly: a switch from vtail to their bias would have to pass 0.58 V at slow, where neither an NMOS nor a PMOS with a 1.08 V gate drive conducts. The clock buffers hold ck and tap low. In each driver, series devices cut the output stages from vddd and vlow and separate NMOS clamp gp and gn to vss, so no cell conducts and vlow keeps its charge. A keeper of about 1.7 uA (a 1 uA replica and a sub-microamp pull-up) holds vlow within about 12 mV of its active value through an unlimited sleep. The conversion control is held in reset.
+In power-down a PMOS routes iref into the array's reference diode alone, which holds vbias within 7 mV of its active value. vtail follows vbias and stays biased, but the divider's input buffer and latches draw nothing: their headers open and NMOS pull-downs hold the clock pairs' gates low. Each latch load has its own PMOS header: the one above the output that an NMOS pulls low opens in power-down, and the other stays on and holds its output at vddd, so each latch rests with one output low and one high and no path from vddd to vss. The release then starts each latch from a full imbalance rather than from its balanced point. The clock buffers hold ck and tap high, so the driver latches are transparent and show the logic's balanced zero. In each driver, series devices cut the output stages from vddd and vlow and separate NMOS clamp gp and gn to vss, so no cell conducts and vlow keeps its charge. A keeper of about 1.7 uA (a 1 uA replica and a sub-microamp pull-up) holds vlow within about 12 mV of its active value through an unlimited sleep. The conversion control is held in reset.
 
-The analog blocks take their power-down from the logic's clock_run output rather than from pd, so that they stop only after the clk_out gate has closed (see below). clock_run is active high, so a logic output still low at power-up leaves the analog powered down. The gate closes only while ck0 is low, though, and a link often stops its clock before it sleeps. If the input clock stops with ck0 high, clock_run stays high. The analog power-down therefore also follows pd once pd has been high for a delay D: analog_pd = not clock_run, or pd and the delayed pd, made with two kit NAND gates (sg13g2_nand2_1 and sg13g2_nand2_2) at the top level. D is longer than a ck0 high phase and the gate's closing, so a running clock still closes the gate first and no clk_out pulse is cut. The AND with pd itself makes the release immediate, whatever the delay does after pd falls. The release now passes a NAND rather than an inverter: in `signoff sim signoff/avelane.toml sleep_wake --corner tt` the wake is 7.69 ns, as before (7.7 ns in the CI run of commit d7480a1), but the first regular phase edge comes one slot later, 2.05 ns after release against 1.80 ns, on a row that was already unmet.
+The analog blocks take their power-down from the logic's clock_run output rather than from pd, so that they stop only after the clk_out gate has closed (see below). clock_run is active high, so a logic output still low at power-up leaves the analog powered down. The gate closes only while ck0 is low, though, and a link often stops its clock before it sleeps. If the input clock stops with ck0 high, clock_run stays high. The analog power-down therefore also follows pd once pd has been high for a delay D: analog_pd = not clock_run, or pd and the delayed pd, made with two kit NAND gates (sg13g2_nand2_1 and sg13g2_nand2_2) at the top level and buffered by an sg13g2_inv_2 and an sg13g2_inv_8, because the clock path's headers put about 1 pF on the net. D is longer than a ck0 high phase and the gate's closing, so a running clock still closes the gate first and no clk_out pulse is cut. The AND with pd itself makes the release immediate, whatever the delay does after pd falls. The release now passes a NAND rather than an inverter: in `signoff sim signoff/avelane.toml sleep_wake --corner tt` the wake is 7.69 ns, as before (7.7 ns in the CI run of commit d7480a1), but the first regular phase edge comes one slot later, 2.05 ns after release against 1.80 ns, on a row that was already unmet.
 
 The delay (xschem/pd_delay.sch) is a 30 fF cap_cmim ramp, precharged to vddd by a PMOS while pd is low and discharged while pd is high by an NMOS of the cells' length at 1/15 of a cell's width, whose gate is vbias. It therefore sinks about 17 uA that follow the bench reference rather than the corner, and vbias is held in power-down. An inverter near vddd/2 and two more stages square the output. When pd falls the PMOS restores the ramp (an empty one to 90 % of vddd in 0.3 to 0.8 ns, in scratch runs of the leaf), so a pd pulse shorter than D, which leaves the ramp above the threshold, is forgotten, and the delay acts on assertion only. Once the ramp is empty no current flows. A sink gated from pd itself spread D by a factor of 2.2 from slow to fast in scratch runs of the leaf alone; from vbias the spread is 1.5.
 

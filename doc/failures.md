@@ -100,7 +100,6 @@ The driver bench stopped at its 3-minute time-out at all five crossed corners wh
 
 The first tone run at fast with the full-scale tracking failed in the model's input check: the block run gave a cell current 2.08 times its final value just after release (the release kick), and the check allowed at most 2. The kick is real, so the check now allows up to 4; the model at fast then agrees with the transistors within 0.1 dB.
 
-
 ## Array ground through Metal1 rails
 
 The first drawn array returned its 64 sources through the 0.6 um Metal1 tap rails to one Metal2 pin at the top of the left strap. Every simulated bench keeps vss ideal and the extraction holds capacitance only, so no figure showed it; the source network bench put the sources 57.5 to 91.0 mV above the pin with 33.5 mV between two cells, a third of a cell's current at gm/Id of 9.6 /V. Via stacks between the buses of each column now lift every cell rail to TopMetal1 straps down the columns and TopMetal2 straps across the rails, with the pins on TopMetal2 along both edges, and 0.079 mV remains.
@@ -108,6 +107,7 @@ The first drawn array returned its 64 sources through the 0.6 um Metal1 tap rail
 ## Ground straps loading the outputs
 
 The first version of those straps had its Metal3 to Metal5 pads 0.3 um from the Metal4 output buses and TopMetal1 straps 9 um wide across every rail. The extraction then gave 394 fF on outp and 393 fF on outn against 242 and 241 fF before, nearly all of it to vss. With the pads 1.2 um from the buses and TopMetal1 running down the columns between the buses rather than across them, the outputs carry 279 and 278 fF, and the source spread is 0.079 mV rather than 0.088 mV.
+
 ## Analog left on by a stopped clock
 
 The analog blocks took their power-down only from the logic's clock_run, which falls once the clk_out gate has closed, and the gate closes only while ck0 is low. With the input clock stopped and ck0 high, pd left the analog at full power (about 26 mA at typical in the stopped-clock bench before the analog stops). The analog power-down now also follows pd after a delay of 1.4 to 2.2 ns (xschem/pd_delay.sch), combined as not clock_run, or pd and the delayed pd, so a running clock still closes the gate first and the release stays immediate.
@@ -119,3 +119,19 @@ The first delay discharged its ramp through an NMOS whose gate was pd itself. It
 ## Stopped-clock bench and the held divider
 
 The first stopped-clock decks stopped the input, sampled ck0 0.55 ns later and, where ck0 was at the wrong level, added one more input period before raising pd 1.5 ns after the stop. At slow ck0 follows a rising input edge by 0.48 ns, which left 56 ps before the sample. At fast the present divider, its input held, lost its state about 0.9 ns after the last edge: ck0 rose with no input edge, clk_out gave one pulse with pd low, and the ck0-low run found ck0 high when pd rose. The AC coupling of its clock devices (about 0.7 ns) lets both latches' clock gates settle at vtail, after which all four phases drift high. The decks now sample ck0 0.9 ns before the stop and, where needed, cancel the input period before the last, so the last edge always falls at the stop and pd rises 0.7 ns after it, between ck0 settling at slow and the drift at fast. The first post step also looked for a still input from 1 ns before pd, where the added period ends, and rejected a good run at typical; it now checks from pd's rise.
+
+## Clock buffer tail from a mirror
+
+Two buffers with a mirrored tail were tried in place of the switch at vddd. The first took its tail from vtail through one PMOS mirror: in phases runs the lanes' high times came out 364 ps at fast, 484 ps at typical and 599 ps at slow, because the pair's switching point moved with the mirror's current against the fixed divider swing. The second was a symmetric OTA (two PMOS mirrors and an NMOS mirror into the output stage) with the tail from vtail: the high times held at 528 to 551 ps across the three corners, but 20 mismatch samples at typical gave spacing errors of 9.5 to 31 ps, against 5 ps: each extra mirror adds its own offset to the output edge. The buffer keeps its switched tail (with its gate at the power-down net, not vddd); the mirrored tail stays open in `signoff/pending`.
+
+## Release kick cancelled on vtail
+
+The divider's tails return about 0.3 pC to vtail when they leave triode at release. A cap_cmim driven by an inverter from the power-down net was added to pull vtail down by the same charge. Its edge came after the tails' own kick, so it first deepened and then overshot the step; in phases runs at typical the latches lost their swing and the divider stopped dividing. The capacitor and its driver were removed, and the divider divides through the 60 mV kick, which decays through the 1 kohm filter.
+
+## Analog release slowed by the clock path's headers
+
+With the new divider the analog power-down net carries about 1 pF of header gates, and the pd_n net about 3 pF. Driven by an sg13g2_inv_2 each, analog_pd released over more than a nanosecond at slow, and the sleep_wake run at slow gave a first regular phase edge 4.26 ns after release. The NAND's output now drives an sg13g2_inv_2 and an sg13g2_inv_8, and pd_n an sg13g2_inv_8.
+
+## Phases operating point at slow
+
+Once the phases bench started from the power-down operating point with the bias_mirror block, the KLU solver failed to find the operating point at slow. The bench sets `.options sparse` for its own run; no run compared the two solvers' transients.
