@@ -18,7 +18,7 @@ rpower_down power_down pd 50
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(pd) v(clk_out) v(clk_p) v(clk_n) v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) i(vdda) i(vddd) i(vload)
+save v(outp) v(outn) v(pd) v(clk_out) v(clk_p) v(clk_n) v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(xdut.analog_pd) i(vdda) i(vddd) i(vload)
 tran 50p 51n
 let vdiff = v(outp) - v(outn)
 let pd = v(pd)
@@ -28,9 +28,10 @@ let ck0 = v(xdut.ck0)
 let ck1 = v(xdut.ck1)
 let ck2 = v(xdut.ck2)
 let ck3 = v(xdut.ck3)
+let analog_pd = v(xdut.analog_pd)
 let isupply = -(i(vdda) + i(vddd) + i(vload))
 set wr_singlescale
 set wr_vecnames
-wrdata stopped_clock.txt vdiff pd clock_out clock_in ck0 ck1 ck2 ck3 isupply
+wrdata stopped_clock.txt vdiff pd clock_out clock_in ck0 ck1 ck2 ck3 analog_pd isupply
 .endc
 .end

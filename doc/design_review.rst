@@ -157,3 +157,90 @@ otherwise. Rows 17 to 24 come from the review of the first landing.
      - serious
      - The model's block runs take the switched cell's delays, edge, glitch charge and clock feedthrough from one sub-DAC's drivers at each corner, and the model runs the conversion RTL itself.
      - tone: model_error_db at every corner (README).
+
+Findings on the first build and the second design
+-------------------------------------------------
+
+The design review's findings 21 to 34 came from a reading of the first build and of the plan's second
+design. They keep the review's own numbers, which overlap the project's rows above. Results name their
+run; "the CI run" is the whole run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result now
+   * - 21
+     - Only rising edges were timed, although in return-to-zero each slot boundary is a rising edge in one buffer and a falling edge in another.
+     - serious
+     - The phases bench prints each lane's high time and the spread of the four; project rows pulse_spread (every corner) and pulse_spread_mismatch (20 samples), both at most 5 ps.
+     - phases: @PULSE@
+   * - 22
+     - The latch current came from clock devices near threshold, AC-coupled from the input buffer; the buffers' tails were switches at vddd.
+     - serious
+     - A DC-coupled divider with three-level latches on mirrored tails (doc/design.md, 'Latch choice'). The buffers keep a switched tail, now gated by the power-down net; the two mirrored tails tried are in doc/failures.md and the mirrored tail is open in ``signoff/pending``.
+     - phases, 20 samples: @MISMATCH@ sleep_wake: @START@
+   * - 23
+     - With the input clock stopped and ck0 high, pd left the analog at full power.
+     - serious
+     - analog_run = not pd, or clock_run and not the delayed pd; the delay (xschem/pd_delay.sch) acts on assertion only.
+     - stopped_clock_high and stopped_clock_low at every corner: @STOPPED@
+   * - 24
+     - The pending row of phase_mismatch claimed a limit out of reach without the named cure tried.
+     - serious
+     - The second clock path was built; the phases bench prints each spacing and the divider's and buffers' shares.
+     - phases, 20 samples: @MISMATCH@
+   * - 25
+     - The array's 64 sources returned through 0.6 um Metal1 rails to one pin, 24 to 74 mV above it by the plan's resistor model.
+     - serious
+     - TopMetal1 and TopMetal2 straps with via stacks between the Metal4 buses, pins along both edges.
+     - source_network in ``signoff/cell_array.toml``: 0.079 mV worst difference between two sources (project row at most 0.5 mV); the array stays DRC-clean and LVS-matched.
+   * - 26
+     - The tone finds less full scale at slow than the static bench, and at ss with bcs passives every slot falls outside the gain window.
+     - serious
+     - Not yet mended; the cause is to be found from the slow tone's gate and switch currents.
+     - tone at slow: @TONE@; the crossed case stays open in ``signoff/pending``.
+   * - 27
+     - The phases bench biased the divider from its own ideal sources.
+     - serious
+     - The phases bench takes vtail and vlow from the bias_mirror block, with the cells' reference diode and gate capacitance on vbias, and starts from the power-down operating point.
+     - phases at every corner (the CI run).
+   * - 28
+     - The whole CI took 509 CPU-minutes.
+     - serious
+     - Budget 300 CPU-minutes, goal 240; cuts in doc/design.md, 'CI time'.
+     - @CI@
+   * - 29
+     - vtail, grounded in power-down and recharged by 100 uA, could not feed seven tails within the start budget.
+     - serious
+     - vtail is vbias through 1 kohm of rppd, and every tail is a cell-source finger, so vtail needs no current and holds through any sleep; the tails are cut by their headers, not by vtail.
+     - sleep_wake: @VTAIL@
+   * - 30
+     - A three-level latch stack has no room at 1.08 V at the first densities, and clock gates at vddd in power-down leak through a held-high output.
+     - serious
+     - The latch was chosen from a DC operating point at ss and ff with every gate at or below vddd (doc/design.md); the clock pairs' gates are pulled low in power-down.
+     - the operating points in doc/design.md; pd_current at fast: @PDCURRENT@
+   * - 31
+     - A symmetric delay on pd would delay every release; a transport delay passes short pulses late.
+     - serious
+     - The delay recharges its ramp as soon as pd falls, so it acts on assertion only; the release passes pd itself through one NAND.
+     - pd_delay at every corner: D 1.68, 2.19 and 1.42 ns at tt, slow and fast, pulses up to 1.35 ns ignored; stopped_clock_low's 1 ns pd pulse cuts no clk_out pulse (the CI run).
+   * - 32
+     - 200 CPU-minutes was out of reach with the cuts listed.
+     - serious
+     - Budget 300 CPU-minutes, goal 240, and the 2-core consequence stated in the README.
+     - @CI@
+   * - 33
+     - A Metal2 rail would short the gate lines, and one pin drains each rail one way.
+     - serious
+     - Straps on the thick top metals, via stacks between the buses, pins along both edges.
+     - source_network: 0.079 mV.
+   * - 34
+     - At release the four clock outputs rose together and the output swung to -110 mV before any data.
+     - serious
+     - In power-down the clock buffers hold every ck high, so every driver latch is transparent and shows the logic's balanced zero; the divider starts from its forced state in phase order.
+     - wake at every corner: @GLITCH@

@@ -12,7 +12,7 @@ CLOCKS = ["ck0", "ck1", "ck2", "ck3"]
 def main(ck0_high):
     vdd = float(os.environ["SIGNOFF_VDD"])
     table = read_table(run_folder() / "stopped_clock.txt",
-                       ["time", "vdiff", "pd", "clock_out", "clock_in", "isupply"] + CLOCKS)
+                       ["time", "vdiff", "pd", "clock_out", "clock_in", "analog_pd", "isupply"] + CLOCKS)
     time = table["time"]
     enter, release = power_down_entry(time, table["pd"], vdd)
     if not input_stopped(time, table["clock_in"], enter):
@@ -20,12 +20,11 @@ def main(ck0_high):
     if level_at(time, table["ck0"], enter, vdd) != ck0_high:
         raise MeasurementError(f"ck0 is not {'high' if ck0_high else 'low'} when pd rises")
     emit("supply_current_ua", stopped_clock_current(time, table["isupply"], enter) * 1e6)
-    if ck0_high:
-        falls = crossings(time, table["ck0"], vdd / 2, rising=False)
-        falls = falls[(falls > enter) & (falls < release)]
-        if falls.size == 0:
-            raise MeasurementError("ck0 stays high through the power-down")
-        emit("ck0_fall_ns", (falls[0] - enter) * 1e9)
+    stops = crossings(time, table["analog_pd"], vdd / 2, rising=True)
+    stops = stops[(stops > enter) & (stops < release)]
+    if stops.size == 0:
+        raise MeasurementError("the analog stays on through the power-down")
+    emit("analog_stop_ns", (stops[0] - enter) * 1e9)
     edges = phase_rising_edges(time, [table[name] for name in CLOCKS], vdd)
     wake, settled = wake_after_last_release(time, table["vdiff"], release, edges)
     emit("wake_ns", wake * 1e9)

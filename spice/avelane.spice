@@ -23,13 +23,13 @@ xtap2 logic_ck2 tap2 vddd vss sg13g2_buf_4
 xtap3 logic_ck3 tap3 vddd vss sg13g2_buf_4
 * The logic keeps the analog running until its clk_out gate has closed, and a low clock_run powers it
 * down. pd held for the delay powers it down too, because the gate stays open while the input clock
-* is stopped with ck0 high. analog_pd = not clock_run, or pd and the delayed pd.
+* is stopped with ck0 high. clock_run is high whenever pd is low, so analog_run = not pd, or clock_run
+* and not the delayed pd; the release then passes one NAND and one inverter, not the logic.
 xpd_delay pd vbias vddd vss pd_delayed pd_delay
-xpd_held pd_held_n pd pd_delayed vddd vss sg13g2_nand2_1
-xanalog_pd analog_pd_gate clock_run pd_held_n vddd vss sg13g2_nand2_2
-* The clock path's headers take about 1 pF of gates on analog_pd, which an inv_2 released over a
-* nanosecond; the buffers bring its edge under 0.1 ns.
-xanalog_pd_invert analog_run analog_pd_gate vddd vss sg13g2_inv_2
+xpd_delayed_invert pd_delayed_n pd_delayed vddd vss sg13g2_inv_1
+xclock_hold clock_hold_n clock_run pd_delayed_n vddd vss sg13g2_nand2_1
+xanalog_run analog_run pd clock_hold_n vddd vss sg13g2_nand2_2
+* The clock path's headers take about 1 pF of gates on analog_pd and the drivers about 3 pF on pd_n.
 xanalog_pd_drive analog_pd analog_run vddd vss sg13g2_inv_8
 xpower_down pd_n analog_pd vddd vss sg13g2_inv_8
 

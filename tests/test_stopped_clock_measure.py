@@ -99,7 +99,7 @@ def test_garbled_table_fails(tmp_path, monkeypatch):
     from measure import stopped_clock_post
 
     (tmp_path / "stopped_clock.txt").write_text(
-        "time vdiff pd clock_out clock_in ck0 ck1 ck2 ck3 isupply\n0 0 0 0 0 0 0 0 0 0\n1e-9 0 0 nan 0 0 0 0 0 0\n")
+        "time vdiff pd clock_out clock_in ck0 ck1 ck2 ck3 analog_pd isupply\n0 0 0 0 0 0 0 0 0 0 0\n1e-9 0 0 nan 0 0 0 0 0 0 0\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(SystemExit):
@@ -122,8 +122,10 @@ def write_run(folder, ck0_at_entry):
     pd = pd_wave(time, [(0, 1e-9), (ENTER, RELEASE)])
     vdiff = np.where(time > RELEASE, -0.2 + 0.1 * np.exp(-(time - RELEASE) / 2e-9), -0.2)
     isupply = np.where(held & (time > ENTER + 2e-9), 12e-6, 30e-3)
-    columns = [time, vdiff, pd, clocks[0], clock_in, *clocks, isupply]
-    header = "time vdiff pd clock_out clock_in ck0 ck1 ck2 ck3 isupply"
+    stop = ENTER + (1.8e-9 if ck0_at_entry else 0.3e-9)
+    analog_pd = np.where((time > stop) & (time < RELEASE), VDD, 0.0)
+    columns = [time, vdiff, pd, clocks[0], clock_in, *clocks, analog_pd, isupply]
+    header = "time vdiff pd clock_out clock_in ck0 ck1 ck2 ck3 analog_pd isupply"
     np.savetxt(folder / "stopped_clock.txt", np.column_stack(columns), header=header, comments="")
 
 
@@ -138,7 +140,22 @@ def test_whole_run_and_the_wrong_ck0_level(tmp_path, monkeypatch, capsys, ck0_hi
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["supply_current_ua"]) == pytest.approx(12, rel=1e-3)
     assert float(printed["wake_ns"]) == pytest.approx(2 * np.log(0.1 / 0.0125), abs=0.3)
-    if ck0_high:
-        assert float(printed["ck0_fall_ns"]) == pytest.approx(1.5, abs=0.01)
+    assert float(printed["analog_stop_ns"]) == pytest.approx(1.8 if ck0_high else 0.3, abs=0.01)
     with pytest.raises(MeasurementError):
         stopped_clock_post.main(not ck0_high)
+
+
+def test_analog_left_on_fails(tmp_path, monkeypatch):
+    from measure import stopped_clock_post
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_run(tmp_path, True)
+    path = tmp_path / "stopped_clock.txt"
+    header, *rows = path.read_text().splitlines()
+    column = header.split().index("analog_pd")
+    table = np.loadtxt(rows)
+    table[:, column] = 0.0
+    np.savetxt(path, table, header=header, comments="")
+    with pytest.raises(MeasurementError):
+        stopped_clock_post.main(True)

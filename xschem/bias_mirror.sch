@@ -108,10 +108,10 @@ C {lab_pin.sym} 800 600 0 1 {name=l54 lab=vss}
 T {2.4 pF beside 14 pF of cell gates: 125 ohm and a 2 ns time
 constant at typical} 870 545 0 0 0.2 0.2 {}
 T {vtail for the CML tails: a filtered copy of vbias} 1740 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1800 -650 0 0 {name=Rtail w=0.5e-6 l=1.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -650 0 0 {name=Rtail w=2e-6 l=1.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -680 0 1 {name=l500 lab=vbias}
 C {lab_pin.sym} 1800 -620 0 1 {name=l501 lab=vtail}
-T {about 1 kohm: with the divider's 5 pF of tail gates a filter of several nanoseconds, so the tails' switching ripple reaches vbias 30 dB down. The tails are cell-source fingers at the cells' density, so vtail carries no DC current and follows vbias through power-down, where the bench reference holds it; the tails conduct the moment the clock path is released. Leaving triode then, they give back about 0.3 pC, which lifts vtail about 60 mV for about 10 ns (phases run at typical); the divider divides through it.} 1870 -675 0 0 0.2 0.2 {}
+T {about 250 ohm: with the divider's 5 pF of tail gates a 1.3 ns filter, and vbias's 16 pF behind it, so the tails' switching ripple barely reaches the cells. The tails are cell-source fingers at the cells' density, so vtail carries no DC current and follows vbias through power-down, where the bench reference holds it; the tails conduct the moment the clock path is released. Leaving triode then, they give back about 0.3 pC, which lifts vtail about 80 mV at fast; it settles within 5 mV in about 10 ns (sleep_wake at fast), where 1 kohm took 17.5 ns and kept the clock's high times drifting for as long. The divider divides through it.} 1870 -675 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 -350 0 0 {name=Ctail model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -380 0 1 {name=l63 lab=vtail}
 C {lab_pin.sym} 1900 -320 0 1 {name=l64 lab=vss}

@@ -68,12 +68,12 @@ C {lab_pin.sym} -20 780 0 0 {name=l34 lab=amp}
 C {lab_pin.sym} 20 750 0 1 {name=l35 lab=vddd}
 C {lab_pin.sym} 20 780 0 1 {name=l36 lab=vddd}
 T {8 x 1.3u/0.2u: rises as in_p rises, so it times ck's rising edge; at 0.13u its length draw moved the edge by 0.45 ps} 60 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 780 0 0 {name=Mfirst_n[3:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 780 0 0 {name=Mfirst_n[9:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 750 0 1 {name=l37 lab=first}
 C {lab_pin.sym} 680 780 0 0 {name=l38 lab=amp}
 C {lab_pin.sym} 720 810 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 720 780 0 1 {name=l40 lab=vss}
-T {4 x 1u: the mirror's slow rise is balanced by a weaker NMOS} 760 740 0 0 0.2 0.2 {}
+T {10 x 1u: puts the inverter's threshold low on amp, whose rise through the mirror is slow; 4 x 1u held ck high 590 ps of 1000 at typical and 636 at fast with the DC-coupled divider, 10 gives 526 to 542 ps across the corners} 760 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 780 0 0 {name=Msecond_p[7:0] l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 810 0 1 {name=l41 lab=second}
 C {lab_pin.sym} 1380 780 0 0 {name=l42 lab=first}

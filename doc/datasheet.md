@@ -59,7 +59,7 @@ Avelane is a 4 GS/s, 4-bit, four-way interleaved return-to-zero current-steering
 
 The input clock may stop before pd rises, held at either differential level. Which level ck0 then stops at depends on the divider's state, not on the level at which the input stopped. If ck0 is low, the analog stops at once; if it is high, clk_out stays high and the analog stops D after pd, which ends that clk_out pulse. Either way no clk_out pulse is cut short, and the clock should be restarted before pd falls. While pd is low, a DC-coupled divider whose input is held at equal levels may run on its own, so clk_out may keep pulsing; hold the input at a differential level, or raise pd.
 
-Every clk_out pulse is a whole ck0 high phase, so the user's logic sees no runt pulse across power-down entry or release. In power-down the bias mirror keeps the array's reference diode on the bench reference, so vbias stays within a few millivolts of its active value, and the drivers hold vlow; this is what makes the wake fast.
+Every clk_out pulse is a whole ck0 high phase, so the user's logic sees no runt pulse across power-down entry or release. In power-down the bias mirror keeps the array's reference diode on the bench reference, so vbias stays within a few millivolts of its active value, the divider's tail bias follows vbias, and the drivers hold vlow; this is what makes the wake fast. The clock buffers hold all four ck high, so every driver latch is transparent and the array shows the logic's balanced zero from release until the first data slot.
 
 ## Electrical characteristics
 

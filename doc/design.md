@@ -83,7 +83,16 @@ At ss the latch tail keeps 0.19 V, the clock pair 0.16 V and the data pair 0.33 
 
 ### Tail bias through power-down
 
-vtail is vbias itself, filtered by about 1 kohm of rppd, and every tail on it is a cell-source finger (L 0.72 um) at the cells' density. vtail therefore carries no DC current, needs no diode of its own and holds its value through any sleep, because the bench reference holds vbias in power-down. In power-down the divider's headers open and pull-downs hold the clock pairs' gates low, so every tail sits in triode with no current, and on release the tails conduct at once. Leaving triode they give back about 0.3 pC, which lifts vtail by about 60 mV; it decays through the filter with about 10 ns (phases run at typical), and the divider divides through it. The clock path's headers load the analog power-down net with about 1 pF, so the top level drives it through a kit sg13g2_inv_8, whose edge stays under 0.1 ns.
+vtail is vbias itself, filtered by about 250 ohm of rppd, and every tail on it is a cell-source finger (L 0.72 um) at the cells' density. vtail therefore carries no DC current, needs no diode of its own and holds its value through any sleep, because the bench reference holds vbias in power-down. In power-down the divider's headers open and pull-downs hold the clock pairs' gates low, so every tail sits in triode with no current, and on release the tails conduct at once. Leaving triode they give back about 0.3 pC, which lifts vtail by 45 to 85 mV from slow to fast, and the divider divides through it. The larger current shortens the clock's high times while it lasts, by up to 130 ps at fast. With 1 kohm of filter vtail took 15.7, 19.2 and 17.5 ns at tt, slow and fast to come within 5 mV of its final value (`signoff sim signoff/avelane.toml sleep_wake` at each corner, schematic with the extracted array); with 250 ohm it takes 9.7 ns at fast in the same bench, with the same wake. The phases bench measures from 3.5 to 7.5 ns after release, inside that recovery, so its high times are those of the first bursts after a wake, not the settled ones; the settled ones were taken from 20 ns runs of the same bench (table below). The clock path's headers load the analog power-down net with about 1 pF, so the top level drives it through a kit sg13g2_inv_8, whose edge stays under 0.1 ns.
+
+The clock buffer's first inverter sets the high time, because amp rises slowly through the PMOS mirror and falls fast through the input pair. With four 1 um NMOS in that inverter, tuned for the first divider, the settled high time was 590 ps at typical and 636 ps at fast with the DC-coupled divider, which left clk_out low for 364 ps at fast against the project's 400 ps (stopped_clock_high at fast). Ten put the inverter's threshold lower on amp:
+
+| High time, settled (phases bench run to 20 ns, measured from 14 ns; schematic) | tt | slow | fast |
+|---|---|---|---|
+| four 1 um NMOS | 589 ps (sleep_wake, last slots) | 575 ps (sleep_wake, last slots) | 629 ps |
+| eight | | | 561 ps |
+| ten (the design) | 542 ps | 526 ps | 539 ps |
+| twelve | | | 520 ps |
 
 In power-down each clock buffer holds amp low, so ck and tap are high. Every driver latch is then transparent and loads the logic's balanced zero, and whichever lanes are high when the divider starts present that zero rather than the last sample before power-down.
 
@@ -97,7 +106,7 @@ vlow comes from a replica of the cell (source and on switch) whose common source
 
 In power-down a PMOS routes iref into the array's reference diode alone, which holds vbias within 7 mV of its active value. vtail follows vbias and stays biased, but the divider's input buffer and latches draw nothing: their headers open and NMOS pull-downs hold the clock pairs' gates low. Each latch load has its own PMOS header: the one above the output that an NMOS pulls low opens in power-down, and the other stays on and holds its output at vddd, so each latch rests with one output low and one high and no path from vddd to vss. The release then starts each latch from a full imbalance rather than from its balanced point. The clock buffers hold ck and tap high, so the driver latches are transparent and show the logic's balanced zero. In each driver, series devices cut the output stages from vddd and vlow and separate NMOS clamp gp and gn to vss, so no cell conducts and vlow keeps its charge. A keeper of about 1.7 uA (a 1 uA replica and a sub-microamp pull-up) holds vlow within about 12 mV of its active value through an unlimited sleep. The conversion control is held in reset.
 
-The analog blocks take their power-down from the logic's clock_run output rather than from pd, so that they stop only after the clk_out gate has closed (see below). clock_run is active high, so a logic output still low at power-up leaves the analog powered down. The gate closes only while ck0 is low, though, and a link often stops its clock before it sleeps. If the input clock stops with ck0 high, clock_run stays high. The analog power-down therefore also follows pd once pd has been high for a delay D: analog_pd = not clock_run, or pd and the delayed pd, made with two kit NAND gates (sg13g2_nand2_1 and sg13g2_nand2_2) at the top level and buffered by an sg13g2_inv_2 and an sg13g2_inv_8, because the clock path's headers put about 1 pF on the net. D is longer than a ck0 high phase and the gate's closing, so a running clock still closes the gate first and no clk_out pulse is cut. The AND with pd itself makes the release immediate, whatever the delay does after pd falls. The release now passes a NAND rather than an inverter: in `signoff sim signoff/avelane.toml sleep_wake --corner tt` the wake is 7.69 ns, as before (7.7 ns in the CI run of commit d7480a1), but the first regular phase edge comes one slot later, 2.05 ns after release against 1.80 ns, on a row that was already unmet.
+The analog blocks take their power-down from the logic's clock_run output as well as from pd, so that they stop only after the clk_out gate has closed (see below). The gate closes only while ck0 is low, though, and a link often stops its clock before it sleeps. If the input clock stops with ck0 high, clock_run stays high. The analog power-down therefore also follows pd once pd has been high for a delay D. D is longer than a ck0 high phase and the gate's closing, so a running clock still closes the gate first and no clk_out pulse is cut. Since clock_run is high whenever pd is low, the run signal is analog_run = not pd, or clock_run and not the delayed pd, made at the top level from an sg13g2_nand2_1 on clock_run and the inverted delay and an sg13g2_nand2_2 on pd. The release then passes one NAND and an sg13g2_inv_8, which drives the clock path's headers (about 1 pF), and a second sg13g2_inv_8 drives pd_n into the drivers (about 3 pF). The first form, not clock_run or pd and the delayed pd, released through the co-simulated logic and three gates, 343 ps after pd at slow (doc/failures.md).
 
 The delay (xschem/pd_delay.sch) is a 30 fF cap_cmim ramp, precharged to vddd by a PMOS while pd is low and discharged while pd is high by an NMOS of the cells' length at 1/15 of a cell's width, whose gate is vbias. It therefore sinks about 17 uA that follow the bench reference rather than the corner, and vbias is held in power-down. An inverter near vddd/2 and two more stages square the output. When pd falls the PMOS restores the ramp (an empty one to 90 % of vddd in 0.3 to 0.8 ns, in scratch runs of the leaf), so a pd pulse shorter than D, which leaves the ramp above the threshold, is forgotten, and the delay acts on assertion only. Once the ramp is empty no current flows. A sink gated from pd itself spread D by a factor of 2.2 from slow to fast in scratch runs of the leaf alone; from vbias the spread is 1.5.
 

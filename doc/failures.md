@@ -130,8 +130,12 @@ The divider's tails return about 0.3 pC to vtail when they leave triode at relea
 
 ## Analog release slowed by the clock path's headers
 
-With the new divider the analog power-down net carries about 1 pF of header gates, and the pd_n net about 3 pF. Driven by an sg13g2_inv_2 each, analog_pd released over more than a nanosecond at slow, and the sleep_wake run at slow gave a first regular phase edge 4.26 ns after release. The NAND's output now drives an sg13g2_inv_2 and an sg13g2_inv_8, and pd_n an sg13g2_inv_8.
+With the new divider the analog power-down net carries about 1 pF of header gates, and the pd_n net about 3 pF. Driven by an sg13g2_inv_2 each, analog_pd released over more than a nanosecond at slow, and the sleep_wake run at slow gave a first regular phase edge 4.26 ns after release. The NAND's output then drove an sg13g2_inv_2 and an sg13g2_inv_8, and pd_n an sg13g2_inv_8, and the first phase edge came 1.46 ns after release at slow. A diagnostic run of sleep_wake at slow (analog_pd saved) still put analog_pd's fall 343 ps after pd's, because the release passed the co-simulated logic's clock_run and three gates. Since clock_run is high whenever pd is low, the run signal is now not pd, or clock_run and not the delayed pd, so the release passes one NAND and one sg13g2_inv_8: analog_pd falls 203 ps after pd at slow. The first phase edge moved by 4 ps only (1.455 ns), because the divider's first move waits for the input clock: in that run pd fell 3 ps before an input rising edge, the divider was up for the next one, 500 ps later, and with every ck held high in power-down a lane's first rising edge needs the divider's second move, another 500 ps, and the buffer's 0.3 ns at slow. The project's goal of 1 ns therefore stays open at slow.
 
 ## Phases operating point at slow
 
 Once the phases bench started from the power-down operating point with the bias_mirror block, the KLU solver failed to find the operating point at slow. The bench sets `.options sparse` for its own run; no run compared the two solvers' transients.
+
+## Clock buffer with a doubled input pair
+
+With the new divider the lanes' high times spread by up to 13.6 ps over 20 mismatch samples at typical (sigma 3.3 ps; 2.1 ps on the nominal schematic), against the project's 5 ps. Doubling the buffer's input pair to sixteen 2u/0.2u devices a side, to halve the pair's offset in time, made it worse: the nominal spread rose to 8.0 ps and the first seven samples gave 6.2 to 30.5 ps, with spacing errors up to 4.5 ps, because the larger pair loads the divider's 290 ohm outputs and slows the edge through which every offset turns into time. The pair stays at eight devices a side; the spread under mismatch stays open.
