@@ -253,4 +253,23 @@ Tried and not kept:
 
 - Wake: the clock from B sources, the same 30 ps edges through the same 50 ohm, with no breakpoints in power-down. At slow it halved the power-down time points (10,955 to 5,436), but devices that are off cost little per point, and the run went from 35.4 to 30.2 CPU-minutes. The wake time, clock start and clk_out pulse stayed the same, but the power-down current moved from 1.15 to 1.43 uA, because its mean samples the current on a fixed 50 ps grid, ten points at the same phases of every clock period, and the clock's edge currents fall on those points differently with other time steps. With the breakpoints kept over that 100 ns window the figure stayed at 1.15 uA and the run took 37.3 CPU-minutes, no gain.
 - Static sweep: raising the iteration limit of a DC point (itl2) and device bypass left the sweep's 4,128 Newton iterations at slow about the same (4,436 and 4,128) and its CPU within the scatter; each of the 64 points needs about 65 iterations of 25 ms.
+- Static sweep as a stepped transient. Each of the 64 steps was held for 10 ns behind 50 ps data edges, from sources whose codes move linearly between whole steps; the time step had no error control (trtol=1000), so it grew from 0.5 ns after each edge to 5 ns, and each level was read at the last point of its hold. The levels agreed with the DC sweep within 7 uV (2 uV at slow) and the figures as in the table below, but the runs were not cheaper where most of them run. At slow a run fell from 4,361 to 2,252 Newton iterations and from 147.9 to 93.6 CPU-seconds; at typical it rose from 2,466 to 2,901 iterations and from 93.4 to 115.1 CPU-seconds, and at fast from 2,066 to 2,692 and from 80.4 to 104.7. With 22 of the bench's 26 runs at typical, the CI total would grow. At slow most of a DC point's iterations go to the nodes between the stacked transistors of the flipped driver's clocked inverter, whose levels leakage sets and which Newton, with no voltage limiting in the PSP model, crosses a thermal voltage or so at a time; the transient leaves them on their capacitance. At typical a flip costs 29 iterations in a bench of one driver and about 35 in the whole DAC, and the transient's settling after each edge costs more than that. Holds of 5 to 20 ns and steps of up to 10 ns did no better at typical: the first 17 steps took 950 to 1,206 iterations, against 966 in the DC sweep.
+- Static sweep with sources that move linearly between whole steps, in the DC sweep itself. At whole steps they equal the hard thresholds, and the first 17 points at slow took the same 1,513 iterations; sweeping in half and quarter steps, so that Newton starts closer, took 1,893 and 2,031.
+- Static sweep with a shunt resistance from every node to ground (rshunt). At slow 100 Mohm cut the sweep to 1,616 iterations (66 CPU-seconds), but the current it draws from the bias mirror lowered the DAC full scale by 0.86 mV; 1 Gohm lowered it by 0.08 mV and left 3,145 iterations. In a bench of one driver at typical it saved nothing.
+- Static sweep with looser Newton tolerances (reltol 0.01, abstol 1 nA, vntol 1 mV) or a larger gmin: a flip in a bench of one driver at slow still took 38 to 39 iterations.
 - The array bench needed no cut: a sample takes 6 to 8 CPU-seconds, extraction included.
+
+The transient's figures beside the DC sweep's, from `signoff sim signoff/avelane.toml static --corner slow` and `--corner fast` with `--samples 0` and `--corner tt --samples 2` (commit e62f6e1, and the same runs with the transient deck, which was not committed). The CPU figures above come from the decks of these runs rerun side by side on the loaded machine.
+
+| Corner | Sweep | INL (LSB) | DNL (LSB) | Full-scale mismatch (%) | Mean sub-DAC full scale (mV) | DAC full scale (mV) |
+|---|---|---|---|---|---|---|
+| slow | DC | 0.00038 | 0.00020 | 0.00005 | 201.155 | 429.131 |
+| slow | transient | 0.00048 | 0.00030 | 0.00069 | 201.154 | 429.128 |
+| typical | DC | 0.00032 | 0.00016 | 0.00000 | 195.309 | 416.659 |
+| typical | transient | 0.00032 | 0.00016 | 0.00152 | 195.313 | 416.667 |
+| typical, sample 1 | DC | 0.02701 | 0.01682 | 0.1550 | 196.223 | 418.610 |
+| typical, sample 1 | transient | 0.02697 | 0.01681 | 0.1549 | 196.223 | 418.610 |
+| typical, sample 2 | DC | 0.03325 | 0.01821 | 0.1247 | 200.277 | 427.257 |
+| typical, sample 2 | transient | 0.03325 | 0.01821 | 0.1242 | 200.278 | 427.260 |
+| fast | DC | 0.00034 | 0.00017 | 0.00000 | 186.282 | 397.402 |
+| fast | transient | 0.00036 | 0.00034 | 0.00268 | 186.288 | 397.415 |
