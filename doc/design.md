@@ -58,8 +58,8 @@ Both rows come from `signoff sim signoff/cell_array.toml source_network --corner
 
 | Block | Form | What it does |
 |---|---|---|
-| quadrature_divider | xschem | CML input buffer (2.4 mA tail, rppd loads behind a 60 ohm level-shift resistor) DC-coupled to the clock pairs of two CML latches in a divide-by-two loop. Every tail is a mirror of vtail at the cells' density: 2.4 mA for the input buffer and 1.2 mA for each latch. Each latch has rppd loads behind split headers. 4.3 mA at typical, 4.5 mA at slow, 5.3 mA at fast. |
-| clock_buffer | xschem | CML to CMOS by an NMOS pair (eight 2u/0.2u instances a side) into a PMOS mirror, then CMOS stages of 0.2 um devices. Output ck drives 32 driver inputs and about 60 fF of line; tap has the polarity of ck and drives a kit sg13g2_buf_4 at the logic's clock pin. 1.3 mA at typical, 1.0 mA at slow, 1.9 mA at fast. |
+| quadrature_divider | xschem | CML input buffer (2.4 mA tail, rppd loads behind a 60 ohm level-shift resistor) DC-coupled to the clock pairs of two CML latches in a divide-by-two loop. Every tail is a mirror of vtail at the cells' density: 58 fingers for the input buffer and 29 for each latch. Each latch has rppd loads behind split headers. 5.2 mA at typical, 4.6 mA at slow, 5.2 mA at fast, 3.5 to 7.5 ns after release. |
+| clock_buffer | xschem | CML to CMOS by an NMOS pair (eight 2u/0.2u instances a side) into a PMOS mirror, then CMOS stages of 0.2 um devices. Output ck drives 32 driver inputs and about 60 fF of line; tap has the polarity of ck and drives a kit sg13g2_buf_4 at the logic's clock pin. 1.5 mA at typical, 1.0 mA at slow, 1.9 mA at fast. |
 
 One latch changes on the rising input edge and the other on the falling edge, so adjacent phases are half an input period apart plus the difference of the two latch delays. Every device on the clock path is split into separate instances, because the kit draws each instance's length with 2 nm sigma whatever its width. Phase 0 is I, phase 1 is Q, phase 2 is the inverse of I and phase 3 the inverse of Q.
 

@@ -139,3 +139,7 @@ Once the phases bench started from the power-down operating point with the bias_
 ## Clock buffer with a doubled input pair
 
 With the new divider the lanes' high times spread by up to 13.6 ps over 20 mismatch samples at typical (sigma 3.3 ps; 2.1 ps on the nominal schematic), against the project's 5 ps. Doubling the buffer's input pair to sixteen 2u/0.2u devices a side, to halve the pair's offset in time, made it worse: the nominal spread rose to 8.0 ps and the first seven samples gave 6.2 to 30.5 ps, with spacing errors up to 4.5 ps, because the larger pair loads the divider's 290 ohm outputs and slows the edge through which every offset turns into time. The pair stays at eight devices a side; the spread under mismatch stays open.
+
+## Phase spacing flattered by the release kick
+
+The phases bench measures from 3.5 to 7.5 ns after release, while the tails' release kick still held vtail 20 to 50 mV high through its 1 kohm filter, so the divider ran at 5.05 to 5.38 mA rather than its settled 4.2 to 4.6 mA. The 20-sample run there gave a worst spacing error of 4.36 ps. With the filter cut to 250 ohm, so that vtail settles in about 10 ns, and the buffer's first inverter widened for the settled high time, the same run gave 6.96 ps and a spread of high times up to 28.5 ps: the smaller divider swing turns every offset into more time. Putting the 1 kohm filter back beside the wider inverter gave 2.4 to 4.1 ps on the first three samples (run stopped there). The divider's tails are now 20 % wider (58 and 29 fingers), so its settled current matches what the kicked one was.
