@@ -45,12 +45,12 @@ C {lab_pin.sym} 1380 320 0 0 {name=l16 lab=clk_n}
 C {lab_pin.sym} 1420 350 0 1 {name=l17 lab=tail_in}
 C {lab_pin.sym} 1420 320 0 1 {name=l18 lab=vss}
 T {as Min_p} 1460 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=Min_tail l=0.72u w=348u ng=58 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=Min_tail l=0.72u w=384u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l19 lab=tail_in}
 C {lab_pin.sym} -20 520 0 0 {name=l20 lab=vtail}
 C {lab_pin.sym} 20 550 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 20 520 0 1 {name=l22 lab=vss}
-T {58 cell-source fingers at the cells' density: about 2.5 mA settled at typical from vtail, a copy of vbias; 48 left the divider's edges too slow once vtail had settled (phase spacing under mismatch)} 60 480 0 0 0.2 0.2 {}
+T {64 cell-source fingers at the cells' density: about 2.7 mA at typical from vtail, a copy of vbias; 48 left the divider's edges too slow once vtail had settled, and 58 left one of 20 mismatch samples at 5.26 ps of spacing error} 60 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 520 0 0 {name=Min_force_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 490 0 1 {name=l23 lab=buffer_p}
 C {lab_pin.sym} 680 520 0 0 {name=l24 lab=pd}
@@ -126,12 +126,12 @@ C {lab_pin.sym} 680 1470 0 0 {name=l68 lab=buffer_n}
 C {lab_pin.sym} 720 1500 0 1 {name=l69 lab=tail_master}
 C {lab_pin.sym} 720 1470 0 1 {name=l70 lab=vss}
 T {as Mmaster_clock_t} 760 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1470 0 0 {name=Mmaster_tail l=0.72u w=174u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1470 0 0 {name=Mmaster_tail l=0.72u w=192u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1440 0 1 {name=l71 lab=tail_master}
 C {lab_pin.sym} 1380 1470 0 0 {name=l72 lab=vtail}
 C {lab_pin.sym} 1420 1500 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 1420 1470 0 1 {name=l74 lab=vss}
-T {29 cell-source fingers at the cells' density: about 1.25 mA settled at typical} 1460 1430 0 0 0.2 0.2 {}
+T {32 cell-source fingers at the cells' density: about 1.35 mA at typical} 1460 1430 0 0 0.2 0.2 {}
 T {slave latch, tracking while buffer_n is high} -40 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=Mhead_slave_p l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 1 {name=l75 lab=vddd}
@@ -195,7 +195,7 @@ C {lab_pin.sym} 680 2420 0 0 {name=l112 lab=buffer_p}
 C {lab_pin.sym} 720 2450 0 1 {name=l113 lab=tail_slave}
 C {lab_pin.sym} 720 2420 0 1 {name=l114 lab=vss}
 T {as Mmaster_clock_t} 760 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2420 0 0 {name=Mslave_tail l=0.72u w=174u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2420 0 0 {name=Mslave_tail l=0.72u w=192u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 2390 0 1 {name=l115 lab=tail_slave}
 C {lab_pin.sym} 1380 2420 0 0 {name=l116 lab=vtail}
 C {lab_pin.sym} 1420 2450 0 1 {name=l117 lab=vss}

@@ -58,8 +58,8 @@ Both rows come from `signoff sim signoff/cell_array.toml source_network --corner
 
 | Block | Form | What it does |
 |---|---|---|
-| quadrature_divider | xschem | CML input buffer (2.4 mA tail, rppd loads behind a 60 ohm level-shift resistor) DC-coupled to the clock pairs of two CML latches in a divide-by-two loop. Every tail is a mirror of vtail at the cells' density: 58 fingers for the input buffer and 29 for each latch. Each latch has rppd loads behind split headers. 5.2 mA at typical, 4.6 mA at slow, 5.2 mA at fast, 3.5 to 7.5 ns after release. |
-| clock_buffer | xschem | CML to CMOS by an NMOS pair (eight 2u/0.2u instances a side) into a PMOS mirror, then CMOS stages of 0.2 um devices. Output ck drives 32 driver inputs and about 60 fF of line; tap has the polarity of ck and drives a kit sg13g2_buf_4 at the logic's clock pin. 1.5 mA at typical, 1.0 mA at slow, 1.9 mA at fast. |
+| quadrature_divider | xschem | CML input buffer (2.4 mA tail, rppd loads behind a 60 ohm level-shift resistor) DC-coupled to the clock pairs of two CML latches in a divide-by-two loop. Every tail is a mirror of vtail at the cells' density: 64 fingers for the input buffer and 32 for each latch. Each latch has rppd loads behind split headers. 4.9 mA at slow and 5.8 mA at fast, 3.5 to 7.5 ns after release (phases runs); the CI run gives typical. |
+| clock_buffer | xschem | CML to CMOS by an NMOS pair (eight 2u/0.2u instances a side) into a PMOS mirror, then CMOS stages of 0.2 um devices. Output ck drives 32 driver inputs and about 60 fF of line; tap has the polarity of ck and drives a kit sg13g2_buf_4 at the logic's clock pin. 1.0 mA at slow and 1.9 mA at fast; the CI run gives typical. |
 
 One latch changes on the rising input edge and the other on the falling edge, so adjacent phases are half an input period apart plus the difference of the two latch delays. Every device on the clock path is split into separate instances, because the kit draws each instance's length with 2 nm sigma whatever its width. Phase 0 is I, phase 1 is Q, phase 2 is the inverse of I and phase 3 the inverse of Q.
 
@@ -79,7 +79,7 @@ The choice was made from a DC operating point of one latch with the clock held (
 | input buffer tail drain | 0.218 | 0.365 | 0.523 |
 | divider current (mA) | 4.2 | 4.7 | 5.1 |
 
-At ss the latch tail keeps 0.19 V, the clock pair 0.16 V and the data pair 0.33 V, and the highest gate is the latch output at vddd.
+At ss the latch tail keeps 0.19 V, the clock pair 0.16 V and the data pair 0.33 V, and the highest gate is the latch output at vddd. The tails were later widened by a third, for the divider's edge once vtail had settled (doc/failures.md, 'Phase spacing flattered by the release kick'); the phases runs at slow since then show the divider dividing with 4.9 mA.
 
 ### Tail bias through power-down
 
@@ -170,7 +170,7 @@ Two benches stop the 2 GHz input and then raise pd: stopped_clock_high (benches/
 
 The shortest clk_out pulses are ordinary low phases of the running clock, at slow and fast before the stop or after the restart, and at typical the first low phases after the restart (the wake bench finds 424 ps at slow); no pulse is cut at entry, at the pd pulse or at release. At slow the current window still holds the end of the entry: ck0 falls 3.2 ns after pd, D and about 1 ns for the clock buffers, and the buffers whose outputs were high pull ck2 and ck3 low only 5.5 to 5.9 ns after pd (3.1 to 4 ns in the ck0-low run), each fall drawing about 1 mA as 32 driver inputs switch. The row is held at fast, where leakage is greatest, as the specification holds its power-down current.
 
-These benches depend on the present divider in three ways, and should be rerun on the DC-coupled one. Its input held, the present divider keeps its state for only about 0.9 ns at fast, 1.4 ns at typical and 1.8 ns at slow after the last edge: the AC coupling of its clock devices (about 0.7 ns) lets both latches' clock gates settle at vtail, and all four phases then drift high. In an early ck0-low run at fast ck0 rose on its own 1.2 ns after the last edge and clk_out gave one pulse with pd low. pd therefore rises 0.7 ns after the last edge, after ck0 has settled at slow (0.48 ns) and before the drift at fast. The sample 0.9 ns before the stop assumes that ck0 moves only after rising input edges and settles within 0.6 ns, as the present divider does. In the ck0-high runs the drifting divider settles with all four phases high, so ck0 still stays high until the delayed power-down acts; a divider that holds its state keeps ck0 high by itself.
+The table above was taken on the first divider. On the DC-coupled divider the benches print the time from pd to the analog's power-down in place of ck0's fall, because the clock buffers now hold ck high in power-down. One run of stopped_clock_high at fast (`signoff sim`, before the buffer's first inverter and the divider's tails were resized) gave 18.9 uA from 5 to 15 ns after pd, the analog stopping 1.74 ns after pd, and a wake of 8.19 ns after the restart. ck0 fell 0.42 ns after the analog stopped, as the buffers' tails opened, and rose again 0.53 ns later under the buffers' hold; the logic's gate latch, transparent during that low phase, closed, so clk_out ended its pulse there and stayed low. The shortest clk_out pulse of that run, 374 ps, was an ordinary low phase after the restart, from the buffers' high time of 636 ps at fast, which the resized inverter brings to about 505 ps (doc/failures.md). The CI run gives the figures of the design as it stands (README).
 
 ## Crossed corners
 

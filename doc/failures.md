@@ -142,4 +142,8 @@ With the new divider the lanes' high times spread by up to 13.6 ps over 20 misma
 
 ## Phase spacing flattered by the release kick
 
-The phases bench measures from 3.5 to 7.5 ns after release, while the tails' release kick still held vtail 20 to 50 mV high through its 1 kohm filter, so the divider ran at 5.05 to 5.38 mA rather than its settled 4.2 to 4.6 mA. The 20-sample run there gave a worst spacing error of 4.36 ps. With the filter cut to 250 ohm, so that vtail settles in about 10 ns, and the buffer's first inverter widened for the settled high time, the same run gave 6.96 ps and a spread of high times up to 28.5 ps: the smaller divider swing turns every offset into more time. Putting the 1 kohm filter back beside the wider inverter gave 2.4 to 4.1 ps on the first three samples (run stopped there). The divider's tails are now 20 % wider (58 and 29 fingers), so its settled current matches what the kicked one was.
+The phases bench measures from 3.5 to 7.5 ns after release, while the tails' release kick still held vtail 20 to 50 mV high through its 1 kohm filter, so the divider ran at 5.05 to 5.38 mA rather than its settled 4.2 to 4.6 mA. The 20-sample run there gave a worst spacing error of 4.36 ps. With the filter cut to 250 ohm, so that vtail settles in about 10 ns, and the buffer's first inverter widened for the settled high time, the same run gave 6.96 ps and a spread of high times up to 28.5 ps: the smaller divider swing turns every offset into more time. Putting the 1 kohm filter back beside the wider inverter gave 2.4 to 4.1 ps on the first three samples (run stopped there). Tails 20 % wider (58 and 29 fingers) gave 5.26 ps, one sample of 20 over 5 ps. The divider's tails are now a third wider (64 and 32 fingers): 5.8 mA at fast, within the plan's 6 mA.
+
+## Short clk_out low phases at fast
+
+The first stopped_clock_high run at fast on the DC-coupled divider gave a shortest clk_out pulse of 374 ps against the project's 400 ps. It was no cut pulse but an ordinary low phase: the clock buffers, tuned on the first divider, held ck high for 636 ps of each 1000 ps at fast once vtail had settled (589 ps at typical), and the high time grew through the 20 ns after each release as the release kick left vtail. The buffer's first inverter now has ten 1 um NMOS instead of four, which puts its threshold lower on the slowly rising amp node: settled high times of 526 to 542 ps across the corners in 20 ns phases runs, before the divider's tails were widened, which shortens them further (504 to 520 ps in the phases window).
