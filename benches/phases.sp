@@ -207,7 +207,7 @@ xgate_n3_15 gn3_15 vss cparasitic C=12f
 .control
 set num_threads=1
 save i_p i_n q_p q_n ck0 ck1 ck2 ck3 vtail i(vdivider) i(vclock0) i(vclock1) i(vclock2) i(vclock3)
-tran 5p 8n
+tran 10p 8n
 meas tran divider_a avg i(vdivider) from=4n to=8n
 meas tran clock0_a avg i(vclock0) from=4n to=8n
 meas tran clock1_a avg i(vclock1) from=4n to=8n

@@ -258,6 +258,8 @@ The cuts kept, each checked at one corner against the run before it:
 - Tone: the model's block runs and the model itself only where a row reads the model's figures. The crossed row at ss and 85 C reads code errors alone, so that run skips them: with the uncapped step it took 15.3 CPU-minutes and gave 26.43 dB, no code error and 342.0 mV. At slow the four block runs took 1.3 CPU-minutes. The crossed run before the cuts was not measured here; the table counts it at the slow run's 26.2.
 - Power: no 5 ps cap on the time step. At typical the run fell from 22.8 CPU-minutes (the loaded CI run of commit d7480a1) to 10.7, with 40.18 mW against 40.12 mW and no code error.
 
+- Phases: a 10 ps print step in place of 5 ps, which ngspice also takes as the largest time step. At typical on the present clock path (commit a80f1fd's schematic, one run of each beside the other on a loaded machine) the run fell from 206.5 to 128.6 CPU-seconds; the worst spacing error went from 0.1915 to 0.1920 ps, the divider's share from 0.077 to 0.079 ps, lane 0's high time from 505.57 to 505.52 ps and the spread of the high times from 0.403 to 0.431 ps.
+
 Tried and not kept:
 
 - Wake: the clock from B sources, the same 30 ps edges through the same 50 ohm, with no breakpoints in power-down. At slow it halved the power-down time points (10,955 to 5,436), but devices that are off cost little per point, and the run went from 35.4 to 30.2 CPU-minutes. The wake time, clock start and clk_out pulse stayed the same, but the power-down current moved from 1.15 to 1.43 uA, because its mean samples the current on a fixed 50 ps grid, ten points at the same phases of every clock period, and the clock's edge currents fall on those points differently with other time steps. With the breakpoints kept over that 100 ns window the figure stayed at 1.15 uA and the run took 37.3 CPU-minutes, no gain.
