@@ -12,6 +12,9 @@ rpower_down power_down pd 50
 xpd_invert pd_n pd vddd 0 sg13g2_inv_2
 
 xbias iref pd vdda vddd 0 vbias vlow vtail bias_mirror
+* the array's reference diode and its cells' gates on vbias, which vtail follows
+XMreference vbias vbias 0 0 sg13_lv_nmos w=12u l=0.72u ng=2 m=1
+xcell_gates vbias 0 cparasitic C=14p
 
 * 2 GHz clock, 0.4 V p-p per side around vddd - 0.25 V, through 50 ohm with 30 ps edges
 .param clock_mid={vdd-0.25}

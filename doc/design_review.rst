@@ -178,22 +178,22 @@ run; "the CI run" is the whole run named in the README.
      - Only rising edges were timed, although in return-to-zero each slot boundary is a rising edge in one buffer and a falling edge in another.
      - serious
      - The phases bench prints each lane's high time and the spread of the four; project rows pulse_spread (every corner) and pulse_spread_mismatch (20 samples), both at most 5 ps.
-     - phases: @PULSE@
+     - phases: spread 0.43, 0.23 and 0.21 ps at tt, slow and fast (the CI run of commit 8eeea77); 20 samples: worst 14.5 ps, open in ``signoff/pending`` with its attempts.
    * - 22
      - The latch current came from clock devices near threshold, AC-coupled from the input buffer; the buffers' tails were switches at vddd.
      - serious
      - A DC-coupled divider with three-level latches on mirrored tails (doc/design.md, 'Latch choice'). The buffers keep a switched tail, now gated by the power-down net; the two mirrored tails tried are in doc/failures.md and the mirrored tail is open in ``signoff/pending``.
-     - phases, 20 samples: @MISMATCH@ sleep_wake: @START@
+     - phases, 20 samples: worst 4.78 ps of 20 samples (aim 3.5 ps missed), sigma 1.78 ps over the 80 spacings; at most 2.40 ps at the divider outputs and 3.87 ps of buffer delay step (the CI run of commit 8eeea77). sleep_wake: first regular phase edge 1.11 and 1.49 ns after release at tt and slow (the CI run), 0.79 ns at fast (``signoff sim`` of commit 38a9c73); open in ``signoff/pending``, with the cause in doc/failures.md.
    * - 23
      - With the input clock stopped and ck0 high, pd left the analog at full power.
      - serious
      - analog_run = not pd, or clock_run and not the delayed pd; the delay (xschem/pd_delay.sch) acts on assertion only.
-     - stopped_clock_high and stopped_clock_low at every corner: @STOPPED@
+     - stopped_clock_high and stopped_clock_low at every corner: in one ``signoff sim`` run at fast before the last resizing, 18.9 uA from 5 to 15 ns after pd and a wake of 8.19 ns after the restart (doc/design.md); the CI run's figures were not finished when this was written.
    * - 24
      - The pending row of phase_mismatch claimed a limit out of reach without the named cure tried.
      - serious
      - The second clock path was built; the phases bench prints each spacing and the divider's and buffers' shares.
-     - phases, 20 samples: @MISMATCH@
+     - phases, 20 samples: worst 4.78 ps of 20 samples (aim 3.5 ps missed), sigma 1.78 ps over the 80 spacings; at most 2.40 ps at the divider outputs and 3.87 ps of buffer delay step (the CI run of commit 8eeea77).
    * - 25
      - The array's 64 sources returned through 0.6 um Metal1 rails to one pin, 24 to 74 mV above it by the plan's resistor model.
      - serious
@@ -203,7 +203,7 @@ run; "the CI run" is the whole run named in the README.
      - The tone finds less full scale at slow than the static bench, and at ss with bcs passives every slot falls outside the gain window.
      - serious
      - Not yet mended; the cause is to be found from the slow tone's gate and switch currents.
-     - tone at slow: @TONE@; the crossed case stays open in ``signoff/pending``.
+     - not rerun for this finding; the crossed case stays open in ``signoff/pending``.
    * - 27
      - The phases bench biased the divider from its own ideal sources.
      - serious
@@ -213,17 +213,17 @@ run; "the CI run" is the whole run named in the README.
      - The whole CI took 509 CPU-minutes.
      - serious
      - Budget 300 CPU-minutes, goal 240; cuts in doc/design.md, 'CI time'.
-     - @CI@
+     - not met: the CI run of commit 8eeea77 is over the budget, with about 408 CPU-minutes of benches by the table in doc/design.md, and ``signoff/pending`` lists the budget as open.
    * - 29
      - vtail, grounded in power-down and recharged by 100 uA, could not feed seven tails within the start budget.
      - serious
      - vtail is vbias through 1 kohm of rppd, and every tail is a cell-source finger, so vtail needs no current and holds through any sleep; the tails are cut by their headers, not by vtail.
-     - sleep_wake: @VTAIL@
+     - sleep_wake: vtail within 5 mV of its final value 9.2 ns after release at tt and 4.7 ns at slow (the CI run); the wake after an unlimited sleep 9.2 and 9.8 ns.
    * - 30
      - A three-level latch stack has no room at 1.08 V at the first densities, and clock gates at vddd in power-down leak through a held-high output.
      - serious
      - The latch was chosen from a DC operating point at ss and ff with every gate at or below vddd (doc/design.md); the clock pairs' gates are pulled low in power-down.
-     - the operating points in doc/design.md; pd_current at fast: @PDCURRENT@
+     - the operating points in doc/design.md; pd_current at fast in the wake bench, not finished in the CI run when this was written.
    * - 31
      - A symmetric delay on pd would delay every release; a transport delay passes short pulses late.
      - serious
@@ -233,7 +233,7 @@ run; "the CI run" is the whole run named in the README.
      - 200 CPU-minutes was out of reach with the cuts listed.
      - serious
      - Budget 300 CPU-minutes, goal 240, and the 2-core consequence stated in the README.
-     - @CI@
+     - not met: the CI run of commit 8eeea77 is over the budget, with about 408 CPU-minutes of benches by the table in doc/design.md, and ``signoff/pending`` lists the budget as open.
    * - 33
      - A Metal2 rail would short the gate lines, and one pin drains each rail one way.
      - serious
@@ -243,4 +243,4 @@ run; "the CI run" is the whole run named in the README.
      - At release the four clock outputs rose together and the output swung to -110 mV before any data.
      - serious
      - In power-down the clock buffers hold every ck high, so every driver latch is transparent and shows the logic's balanced zero; the divider starts from its forced state in phase order.
-     - wake at every corner: @GLITCH@
+     - wake at every corner (wake_glitch), not finished in the CI run when this was written.

@@ -14,35 +14,32 @@ The design is described in [doc/design.md](doc/design.md), the plan's review in 
 
 ## Results
 
-The figures below come from the whole `.ci/run` of commit d7480a1 on a clean clone (the "CI run"), which ended SIGNOFF OPEN for signoff/avelane.toml (every failure on the pending list; the four planted faults caught) and SIGNOFF PASS for signoff/cell_array.toml. Every figure is from transistor-level simulation through `signoff`, with the cell array as its drawn layout's capacitance extraction (the "extracted array") and every other block as its schematic, except where the source says model, RTL or routed logic. The datasheet (doc/datasheet.md) holds the whole table of electrical characteristics from the same run, written by doc/datasheet_table.py, with its curves. Limits are the specification's, or the project's own where marked.
+The figures below come from the whole `.ci/run` of commit 8eeea77 on a clean clone (the "CI run"), except where the source names a `signoff sim` run. That CI run did not end green: its tone rows failed, because the model's clock block bench (benches/model_clock.sp) lacked the array's reference diode on vbias, which the new tail bias follows, so its clock never started; the last commit adds the diode, and `signoff sim signoff/avelane.toml tone --corner tt` on it gives the tone figures below. A whole CI run of the last commit was not made. The row driver_off_slow missed by 0.57 mV and is listed in `signoff/pending`. Every figure is from transistor-level simulation, with the cell array as its drawn layout's capacitance extraction (the "extracted array") and every other block as its schematic, except where the source says model, RTL or routed logic. Limits are the specification's, or the project's own where marked.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| SNDR, 0 to 1 GHz, bin 29 of 128 | at least 22 dB (stretch 24 at tt) | 27.03 dB | 26.53 dB | 27.20 dB | extracted array |
-| Code errors in the tone record | 0 | 0 | 0 (0 at 85 C too) | 0 | extracted array |
-| Model SNDR minus transistor SNDR | within 1.5 dB | -0.05 dB | +0.18 dB | -0.10 dB | model against the extracted array |
-| Full scale found by the tone | (400 mV nominal) | 391 mV | 365 mV | 384 mV | extracted array |
 | DAC full scale from the static steps | project: 360 to 440 mV | 416.7 mV | 429.1 mV | 397.4 mV | extracted array |
-| The model's DAC full scale, its sub-DAC mismatch | project: 360 to 440 mV, at most 1 % | 412.2 mV, 0.005 % | 422.2 mV, 0.044 % | 393.0 mV, 0.008 % | model |
-| INL, DNL, worst sub-DAC, 20 mismatch samples | at most 0.25 LSB | 0.044, 0.023 LSB | | | extracted array |
-| Full-scale mismatch of the sub-DACs, 20 samples | at most 1 % | worst 0.44 % | | | extracted array |
-| Phase spacing error | at most 5 ps | 0.09 ps | 0.28 ps | 0.21 ps | schematic |
-| Phase spacing error, 20 samples | at most 5 ps | **5.003 ps, unmet** | | | schematic |
-| Wake after 200 ns of power-down | at most 30 ns (stretch 10 ns) | 9.7 ns | 15.8 ns (stretch missed) | 9.1 ns | extracted array |
-| Wake after an unlimited sleep | project: at most 30 ns | 7.7 ns | 11.8 ns | 7.4 ns | extracted array |
-| First regular phase edge after that release | project: at most 1 ns | **1.80 ns** | **4.16 ns** | **1.50 ns** | extracted array; unmet, in signoff/pending |
-| Power-down current, logic leakage included | at most 20 uA at fast | | | 14.3 uA | extracted array, logic as kit cells |
-| Shortest clk_out pulse across power-down entry and release | project: at least 400 ps | 472 ps | 424 ps | 472 ps | extracted array |
-| Active power | at most 70 mW | 40.1 mW | | | extracted array, logic as kit cells |
-| Driver low level above the common source | project: 400, 465, 310 mV at most | 354.9 mV | 464.9 mV | 246.4 mV | extracted array |
+| INL, DNL, worst sub-DAC, 20 mismatch samples | at most 0.25 LSB | 0.055, 0.028 LSB | | | extracted array |
+| Full-scale mismatch of the sub-DACs, 20 samples | at most 1 % | worst 0.46 % | | | extracted array |
+| Phase spacing error | at most 5 ps | 0.19 ps | 0.32 ps | 0.40 ps | schematic |
+| Phase spacing error, 20 samples | at most 5 ps (aim 3.5) | worst 4.78 ps; sigma of the 80 spacings 1.78 ps | | | schematic |
+| Spread of the four lanes' high times | project: at most 5 ps | 0.43 ps | 0.23 ps | 0.21 ps | schematic |
+| The same, 20 samples | project: at most 5 ps | **worst 14.5 ps, unmet** | | | schematic; in signoff/pending |
+| Divider and one clock buffer current, 3.5 to 7.5 ns after release | plan: at most 6 and 2.5 mA at fast | 5.73, 1.41 mA | 4.86, 1.02 mA | 5.82, 1.88 mA | schematic |
+| Power-down delay D, longest pd pulse ignored | project: 1 to 3 ns, at least 1 ns | 1.68, 1.55 ns | 2.19, 2.00 ns | 1.42, 1.35 ns | schematic |
+| Wake after an unlimited sleep | project: at most 30 ns | 9.23 ns | 9.84 ns | 9.20 ns | extracted array |
+| First regular phase edge after that release | project: at most 1 ns | **1.11 ns** | **1.49 ns** | 0.81 ns | extracted array; unmet at tt and slow, in signoff/pending |
+| vtail within 5 mV of its final value after that release | (printed) | 9.2 ns | 4.7 ns | 12.0 ns | extracted array |
+| Driver low level above the common source | project: 400, 465, 310 mV at most | 355.1 mV | **465.6 mV, unmet** | 246.4 mV | extracted array; in signoff/pending |
 | Driver crossing as a fraction of the swing | project: at least 0.5 | 0.58 | 0.57 | 0.57 | extracted array |
-| Array alone: DRC, LVS, full-scale mismatch of 20 samples | 0, match, at most 1 % | 0, match, worst 0.26 % | | | drawn array |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL in Icarus |
 | Logic flow: violations, setup and hold slack | 0, at least 0 | 0, +0.061 ns, +0.050 ns | | | routed logic, slow and fast Liberty with 5 % derate |
 
-The crossed corners of the specification's ranges (ss at 85 C, ff at 1.08 V and 85 C, ff at 1.32 V and 0 C, and the passives against the transistors) were run once outside CI; doc/design.md gives their figures. Unmet rows and open items are listed in `signoff/pending`, each with its reason.
+The array's own configuration (signoff/cell_array.toml) gives a worst difference of 0.079 mV between two cells' sources in the drawn vss network (project row: at most 0.5 mV; `signoff sim signoff/cell_array.toml source_network`, commit 833b699). Unmet rows and open items are listed in `signoff/pending`, each with its reason.
 
-The CI run took 81 minutes of wall time and 509 CPU-minutes on this 8-core machine (`time bash .ci/run`); the spec checks of signoff/avelane.toml took 74 minutes of that, led by the three wake runs (about 36 CPU-minutes each) and the four tone runs (about 28 to 31 each). That is over the 60 minutes aimed at; the windows to trim next are the wake bench's 252 ns and the tone's 53 ns, never a limit.
+The CI run's tone, wake, stopped-clock and power benches and the planted faults had not finished when these notes were written; their figures are not given here. The tone, wake and power figures of the first build, in the README of commit 650440d, are not figures of this design.
+
+The whole CI is over its budget of 300 CPU-minutes: doc/design.md ('CI time') gives the CPU of each bench from single runs, about 408 CPU-minutes for the benches, over 50 minutes of wall time on 8 cores, so a 2-core machine would exceed CI's 120 minutes. The budget is listed as open in `signoff/pending`.
 
 ## Use
 

@@ -233,24 +233,25 @@ A whole-DAC transient costs about 30 ms of CPU per Newton iteration, nearly all 
 
 ## CI time
 
-A whole CI run is about its CPU total over the cores, since signoff runs every bench, corner, mismatch sample and planted fault as its own process. The budget is 300 CPU-minutes and the goal 240. Each bench's CPU was measured on one run at the slow corner with `signoff sim signoff/avelane.toml BENCH --corner slow -j 1` (power at typical, its one corner; the array bench with `--samples 2`; logic and flow, which have no corner, as they are), on this machine while other work loaded it, so single figures scatter by about 10 %. The static sweep took 1.6 CPU-minutes at typical, where its 20 samples run, against 2.1 at slow.
+A whole CI run is about its CPU total over the cores, since signoff runs every bench, corner, mismatch sample and planted fault as its own process. The budget is 300 CPU-minutes and the goal 240. Each bench's CPU comes from single `signoff sim` runs with `-j 1` on this machine while other work loaded it, so single figures scatter by about 10 %; the table names the run behind each. Benches whose circuit changed since their figure was taken (wake, sleep_wake, stopped-clock, tone) were not measured again alone.
 
-| Bench | Runs in a whole run | CPU per run (min), before | After | Total (min), before | After |
-|---|---|---|---|---|---|
-| static | 26: three corners, 20 samples, the cell-sizing fault at three corners | 2.1 | 2.1 | 53 | 53 |
-| phases | 26: three corners, 20 samples, the clock-buffer fault at three corners | 3.6 | 3.6 | 92 | 92 |
-| tone | 4: three corners and the crossed row at ss and 85 C | 26.2 | 17.0; 20.1 at typical; 15.3 at the crossed row | 105 | 72 |
-| model | 6: three corners, the cell-sizing fault at three corners | 1.9 | 1.9 | 11 | 11 |
-| wake | 3 | 35.4 | 35.4 | 106 | 106 |
-| sleep_wake | 3 | 9.6 | 9.6 | 29 | 29 |
-| power | 1, at typical | 22.8 (CI run of commit d7480a1) | 10.7 | 23 | 11 |
-| driver | 3 | 3.2 | 3.2 | 10 | 10 |
-| array (cell_array) | 20 samples | 0.1 | 0.1 | 2 | 2 |
-| logic | 2, with its planted fault | 0.04 | 0.04 | 0.1 | 0.1 |
-| flow | 1 | 6.3 | 6.3 | 6 | 6 |
-| Sum | | | | 437 | 392 |
+| Bench | Runs in a whole run | CPU per run (min) | Total (min) | Per-run figure from |
+|---|---|---|---|---|
+| static | 26: three corners, 20 samples, the cell-sizing fault at three corners | 1.6 at typical, 2.5 at slow, 1.3 at fast | 42 | single runs of commit e62f6e1 on a loaded machine (below) |
+| phases | 26: three corners, 20 samples, the clock-buffer fault at three corners | 2.1 at typical with the 10 ps step; slow and fast counted at 1.8 | 54 | typical measured on commit a80f1fd's schematic; slow and fast scaled from their 5 ps ratio to typical |
+| tone | 4: three corners and the crossed row at ss and 85 C | 20.1 at typical, 17.0 at slow, 15.3 at the crossed row | 72 | runs of commit 5d55719 (fast counted at typical's figure) |
+| model | 6: three corners, the cell-sizing fault at three corners | 1.9 | 11 | commit 03e5767 |
+| wake | 3 | 35.4 | 106 | commit 03e5767 at slow |
+| sleep_wake | 3 | 9.6 | 29 | commit 03e5767 at slow |
+| stopped_clock_high, stopped_clock_low | 3 each | 8.2 to 12.2 | 63 | runs on the first divider (section 'Power-down with a stopped clock') |
+| pd_delay | 3 | under 0.5 | 1.5 | its configuration note |
+| power | 1, at typical | 10.7 | 11 | commit d414ca5 |
+| driver | 3 | 3.2 | 10 | commit 03e5767 at slow |
+| array and source_network (cell_array) | 20 samples and one network | 0.1 | 2 | commit 03e5767 |
+| logic, flow | 2 and 1 | 0.04 and 6.3 | 6 | commit 03e5767 |
+| Sum | | | 408 | |
 
-The build, the unit tests and the array's DRC, LVS and extraction come on top. The cuts leave the benches near 392 CPU-minutes at these figures (the tone at fast counted at typical's 20.1), still over the budget; the largest parts left are the wake (106), the phases with their samples and fault (92), the tone (72) and the static sweep (53).
+The build, the unit tests and the array's DRC, LVS and extraction come on top; the README gives the CPU of the whole CI run. The sum is over the budget of 300 CPU-minutes. The largest parts are the wake (106), the tone (72), the stopped-clock benches (63) and the phases with their samples and fault (54).
 
 The cuts kept, each checked at one corner against the run before it:
 
