@@ -63,7 +63,7 @@ Every clk_out pulse is a whole ck0 high phase, so the user's logic sees no runt 
 
 ## Electrical characteristics
 
-Supplies 1.08 to 1.32 V and 0 to 85 C: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with resistors and capacitors at wcs; fast is ff, 1.32 V, 85 C with them at bcs. Two rows are unmet: the phase spacing under mismatch (5.003 ps against 5 ps, after three recorded attempts) and the project's own goal of a clock start within 1 ns. The crossed corners of these ranges were run once outside CI; their figures are in the design notes (doc/design.md, 'Crossed corners'), and one of them, ss at 0 C with the passives at bcs, finds a tone full scale just outside the measurement's gain window.
+Supplies 1.08 to 1.32 V and 0 to 85 C: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with resistors and capacitors at wcs; fast is ff, 1.32 V, 85 C with them at bcs. The table below is still that of the first build's CI run, named in it, with the first clock path; the second clock path (a DC-coupled divider) changed the phase, wake and power figures, and a whole run of it had not finished when this was written. The README gives the second clock path's figures from its runs, among them a worst phase spacing of 4.78 ps over 20 samples, the spread of the lanes' high times under mismatch (14.5 ps against the project's 5 ps) and the clock start at typical and slow (1.11 and 1.49 ns against the project's 1 ns), which are unmet. The crossed corners of these ranges were run once outside CI; their figures are in the design notes (doc/design.md, 'Crossed corners'), and one of them, ss at 0 C with the passives at bcs, finds a tone full scale just outside the measurement's gain window.
 
 <!-- The table between these markers is written by doc/datasheet_table.py from a signoff run's values. -->
 <!-- table start -->
