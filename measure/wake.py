@@ -119,12 +119,33 @@ def shortest_pulse(time, value, vdd):
 
 
 def mean_current(time, current, stop, window=LEAKAGE_WINDOW):
+    """Time-weighted mean over the window that ends at stop: the trapezoidal integral over the run's own
+    time points, divided by the window.
+
+    A mean of samples on a fixed grid aliases with the clock's edge currents, which the simulator's
+    steps resolve at points of their own.
+    """
     time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape:
+        raise MeasurementError("time and current differ in shape")
+    if time.size < 2:
+        raise MeasurementError("fewer than two time points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise MeasurementError("a time or current value is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("the time points do not rise")
+    if not window > 0:
+        raise MeasurementError("the window is empty")
     start = stop - window
     if start < time[0]:
         raise MeasurementError("the leakage window starts before the run")
-    grid = np.linspace(start, stop, 2001)
-    return np.interp(grid, time, current).mean()
+    if stop > time[-1]:
+        raise MeasurementError("the leakage window ends after the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]])
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2) / window)
 
 
 def phase_rising_edges(time, clocks, vdd):

@@ -153,6 +153,62 @@ def test_mean_current_of_a_known_step():
         mean_current(time, current, 50e-9)
 
 
+def edge_spikes(offset, quiet_step, base=1e-6, peak=200e-6, width=30e-12, period=250e-12, count=40):
+    """A base current with a triangular spike at every edge, resolved by fine steps at the spikes and
+    coarse ones between them, as a simulator's steps fall; the mean is known exactly."""
+    time = []
+    for index in range(count):
+        edge = offset + index * period
+        time += list(edge + np.linspace(0, width, 7))
+        time += list(np.arange(edge + width + quiet_step, edge + period - 1e-15, quiet_step))
+    time = np.array(time)
+    phase = (time - offset) % period
+    phase[np.isclose(phase, period, atol=1e-16)] = 0
+    current = base + peak * np.clip(1 - np.abs(phase - width / 2) / (width / 2), 0, None)
+    return time, current, base + peak * width / 2 / period
+
+
+@pytest.mark.parametrize("offset, quiet_step", [(0, 37e-12), (3e-12, 61e-12), (11e-12, 100e-12)])
+def test_mean_current_of_spikes_on_unequal_steps(offset, quiet_step):
+    time, current, expected = edge_spikes(offset, quiet_step)
+    stop = offset + 38 * 250e-12
+    assert mean_current(time, current, stop, window=36 * 250e-12) == pytest.approx(expected, rel=1e-9)
+
+
+def test_mean_current_weights_each_point_by_its_step():
+    # ten points on the first half and a thousand on the second: a mean of the points gives nearly
+    # 3 uA, a trapezoid without its half 4 uA
+    time = np.concatenate([np.linspace(0, 49.9e-9, 10), np.linspace(50e-9, 100e-9, 1000)])
+    current = np.where(time < 50e-9, 1e-6, 3e-6)
+    assert mean_current(time, current, 100e-9, window=100e-9) == pytest.approx(2e-6, rel=2e-3)
+
+
+def test_mean_current_window_between_time_points():
+    time = np.array([0, 1.3e-9, 2e-9, 7.7e-9, 10e-9])
+    assert mean_current(time, time * 1e3, 7.1e-9, window=5e-9) == pytest.approx(4.6e-6, rel=1e-9)
+
+
+TIME = np.linspace(0, 10e-9, 101)
+CURRENT = np.full(TIME.size, 1e-6)
+GARBLED = {
+    "window before the run": (TIME, CURRENT, 5e-9, 10e-9),
+    "window after the run": (TIME, CURRENT, 12e-9, 5e-9),
+    "empty window": (TIME, CURRENT, 5e-9, 0.0),
+    "lengths differ": (TIME, CURRENT[:-1], 8e-9, 5e-9),
+    "not finite": (TIME, np.where(TIME > 6e-9, np.nan, CURRENT), 8e-9, 5e-9),
+    "time falls back": (TIME[::-1], CURRENT, 8e-9, 5e-9),
+    "time repeats": (np.repeat(TIME[:50], 2), CURRENT[:100], 4e-9, 2e-9),
+    "one point": (TIME[:1], CURRENT[:1], 0.0, 1e-12),
+    "no points": (TIME[:0], CURRENT[:0], 8e-9, 5e-9),
+}
+
+
+@pytest.mark.parametrize("case", list(GARBLED))
+def test_mean_current_of_missing_or_garbled_input_fails(case):
+    with pytest.raises(MeasurementError):
+        mean_current(*GARBLED[case])
+
+
 def clock_with_pulses(widths, period=1e-9, step=1e-12):
     """A 0 to VDD clock whose high pulses have the given widths, one a period, with 20 ps edges."""
     time = np.arange(0, period * (len(widths) + 1), step)
