@@ -4,7 +4,10 @@ Avelane wake after 200 ns of power-down: code -8 on every lane, with the clock r
 .include $ROOT/spice/conversion_control_cosim.spice
 .include $ROOT/spice/tone_source_cosim.spice
 
-.include $ROOT/benches/dac_fixture.spice
+* The clock sets no breakpoints from 30 ns to 218 ns, inside the power-down; the entry and the release
+* keep the pulse source's edges.
+.param quiet_start=30n quiet_stop=218n
+.include $ROOT/benches/wake_fixture.spice
 
 * The chip starts from power-down and reset, released at 1 ns and 0.5 ns. The level held over the
 * last 4 ns before the second power-down at 20 ns is the final level, because the first wake takes up

@@ -232,25 +232,33 @@ A whole CI run is about its CPU total over the cores, since signoff runs every b
 | phases | 26: three corners, 20 samples, the clock-buffer fault at three corners | 3.6 | 3.6 | 92 | 92 |
 | tone | 4: three corners and the crossed row at ss and 85 C | 26.2 | 17.0; 20.1 at typical; 15.3 at the crossed row | 105 | 72 |
 | model | 6: three corners, the cell-sizing fault at three corners | 1.9 | 1.9 | 11 | 11 |
-| wake | 3 | 35.4 | 35.4 | 106 | 106 |
+| wake | 3 | 35.4 | 35.7, against 42.7 for the old decks on the same loaded machine | 106 | 107 |
 | sleep_wake | 3 | 9.6 | 9.6 | 29 | 29 |
 | power | 1, at typical | 22.8 (CI run of commit d7480a1) | 10.7 | 23 | 11 |
 | driver | 3 | 3.2 | 3.2 | 10 | 10 |
 | array (cell_array) | 20 samples | 0.1 | 0.1 | 2 | 2 |
 | logic | 2, with its planted fault | 0.04 | 0.04 | 0.1 | 0.1 |
 | flow | 1 | 6.3 | 6.3 | 6 | 6 |
-| Sum | | | | 437 | 392 |
+| Sum | | | | 437 | 393 |
 
-The build, the unit tests and the array's DRC, LVS and extraction come on top. The cuts leave the benches near 392 CPU-minutes at these figures (the tone at fast counted at typical's 20.1), still over the budget; the largest parts left are the wake (106), the phases with their samples and fault (92), the tone (72) and the static sweep (53).
+The build, the unit tests and the array's DRC, LVS and extraction come on top. The cuts leave the benches near 393 CPU-minutes at these figures (the tone at fast counted at typical's 20.1), still over the budget; the largest parts left are the wake (107), the phases with their samples and fault (92), the tone (72) and the static sweep (53). The wake's after figure was measured on a more loaded machine than its before figure; at the same load the wake cut takes 16 to 18 % off.
 
 The cuts kept, each checked at one corner against the run before it:
 
 - Tone: no 5 ps cap on the time step, which had held 9,300 of the run's 13,400 time points at the cap. At slow the run fell from 26.2 to 17.0 CPU-minutes and from 13,407 to 5,927 time points; the SNDR went from 26.53 to 26.44 dB, the code errors stayed 0 and the full scale went from 365.4 to 365.6 mV. The two waveforms differ by 2.1 mV rms, most of it a 4 ps shift of the output against clk_out, which moves the delay search's pick from 340 to 330 ps. At typical the uncapped run took 20.1 CPU-minutes with its block runs and gave 27.01 dB, no code error and a model error of -0.02 dB, against 27.03 dB, none and -0.05 dB with the cap in the CI run of commit d7480a1.
 - Tone: the model's block runs and the model itself only where a row reads the model's figures. The crossed row at ss and 85 C reads code errors alone, so that run skips them: with the uncapped step it took 15.3 CPU-minutes and gave 26.43 dB, no code error and 342.0 mV. At slow the four block runs took 1.3 CPU-minutes. The crossed run before the cuts was not measured here; the table counts it at the slow run's 26.2.
 - Power: no 5 ps cap on the time step. At typical the run fell from 22.8 CPU-minutes (the loaded CI run of commit d7480a1) to 10.7, with 40.18 mW against 40.12 mW and no code error.
+- Wake: the power-down current is the time-weighted mean of the supply current, the trapezoidal integral over the run's own time points divided by the 100 ns window. The old mean of samples on a fixed 50 ps grid put ten samples at the same phases of every clock period. In the present design they fell in the negative lobes of the clock's edge currents and gave 0.22 uA at slow, where the time-weighted mean of the same run is 1.24 uA. At fast the two agree within 0.3 % (10.64 and 10.67 uA), and in `signoff sim signoff/avelane.toml stopped_clock_high --corner fast`, whose input is still, within 0.02 % (18.807 and 18.804 uA). The stopped-clock benches use the same mean.
+- Wake: from 30 ns to 218 ns, inside the power-down, the clock comes from a B source with the same 30 ps edges through the same 50 ohm, so that its edges set no breakpoints; the entry and the release keep the pulse source. At slow the power-down (20 to 220 ns) took 5,700 time points instead of 11,205, and the wake deck fell from 38.3 and 39.4 CPU-minutes (the old deck run twice) to 32.8. The wake, clock start, settled level, glitch and clk_out pulse stayed within 0.001 ns, 0.5 ps, 0.001 mV, 0.001 mV and 0.7 ps at slow and at fast. The DAC's power-down current moved from 1.24 to 1.34 uA at slow and from 10.67 to 10.68 uA at fast, where the row reads it. At slow its mean of about 1.3 uA sits under edge currents of up to 18 uA, so where the steps fall across the edges moves the time-weighted mean: the eight step patterns tried gave 1.24 to 1.51 uA. At fast the leakage dominates and the DAC's current plus the logic's went from 16.16 to 16.17 uA.
+- Wake: the logic's leakage run steps at most 20 ps instead of 10 ps and took 2.9 instead of 4.4 CPU-minutes at slow. Its current still decays through the 7 to 9 ns window, so the mean depends a little on the step: 0.1244, 0.1233, 0.1217 and 0.1179 uA at slow with 5, 10, 20 and 50 ps, and 5.491 and 5.485 uA at fast with 10 and 20 ps.
+
+With both cuts a wake run at slow took 35.7 CPU-minutes against 42.7 and 43.8 for the old decks, both measured by timing ngspice on the decks that `signoff sim signoff/avelane.toml wake --corner slow` composes, on this machine while other work loaded it. That misses the aim of 25 CPU-minutes. In the old deck the first 20 ns took 6.0 CPU-minutes with loading and the operating point, the power-down 23 and the 32 ns after the release 9 to 10 (runs stopped at 20 and 220 ns). The power-down took 33,474 Newton iterations of about 41 ms, three for each of its time points; in the two active parts the median step is 10.5 ps and the 50 ps cap binds at 2 of their 4,605 points.
 
 Tried and not kept:
 
-- Wake: the clock from B sources, the same 30 ps edges through the same 50 ohm, with no breakpoints in power-down. At slow it halved the power-down time points (10,955 to 5,436), but devices that are off cost little per point, and the run went from 35.4 to 30.2 CPU-minutes. The wake time, clock start and clk_out pulse stayed the same, but the power-down current moved from 1.15 to 1.43 uA, because its mean samples the current on a fixed 50 ps grid, ten points at the same phases of every clock period, and the clock's edge currents fall on those points differently with other time steps. With the breakpoints kept over that 100 ns window the figure stayed at 1.15 uA and the run took 37.3 CPU-minutes, no gain.
+- Wake: a larger cap on the step. With the pulse clock and a 100 ps cap the run took 36.5 CPU-minutes against 38.3 and 39.4, with 15,045 time points against 15,881. With the B-source clock, caps of 25, 35 and 100 ps took 35.6, 32.2 and 35.2 CPU-minutes against 32.8 at 50 ps, since the larger steps were rejected more often. The wake figures stayed within 0.3 mV and 0.7 ps. The DAC's power-down current at slow was 1.30 uA with the pulse clock and 1.32, 1.34 and 1.36 uA with the B source at 25, 35 and 100 ps.
+- Wake: breakpoints at the start of each clock edge only, from a separate PWL source, with the wave from the B source. Rejected time points rose from 822 to 3,077, the Newton iterations stayed at 56,000, and the run took 37.1 CPU-minutes with a 50 ps cap and with a 100 ps cap; the DAC's power-down current at slow was 1.47 and 1.51 uA.
+- Wake: a shorter active part before the power-down. After the first release the last slot more than half an LSB from the final level comes at 10.3 ns, and the level over 14 to 18 ns is 0.07 mV from that over 16 to 20 ns. Entering power-down at 18 ns would save about 180 of the first part's 1,760 time points, under half a CPU-minute, so the entry stays at 20 ns.
+- Wake: the run ends 32 ns after the release so that a wake up to the 30 ns limit prints its figure; the wake at slow is 14.8 ns. The deck saves 11 vectors, all of them used.
 - Static sweep: raising the iteration limit of a DC point (itl2) and device bypass left the sweep's 4,128 Newton iterations at slow about the same (4,436 and 4,128) and its CPU within the scatter; each of the 64 points needs about 65 iterations of 25 ms.
 - The array bench needed no cut: a sample takes 6 to 8 CPU-seconds, extraction included.
