@@ -232,16 +232,16 @@ A whole CI run is about its CPU total over the cores, since signoff runs every b
 | phases | 26: three corners, 20 samples, the clock-buffer fault at three corners | 3.6 | 3.6 | 92 | 92 |
 | tone | 4: three corners and the crossed row at ss and 85 C | 26.2 | 17.0; 20.1 at typical; 15.3 at the crossed row | 105 | 72 |
 | model | 6: three corners, the cell-sizing fault at three corners | 1.9 | 1.9 | 11 | 11 |
-| wake | 3 | 35.4 | 35.7, against 42.7 for the old decks on the same loaded machine | 106 | 107 |
+| wake | 3 | 35.4 | 34.0; 35.3 at fast and 33.5 at typical, on a more loaded machine | 106 | 103 |
 | sleep_wake | 3 | 9.6 | 9.6 | 29 | 29 |
 | power | 1, at typical | 22.8 (CI run of commit d7480a1) | 10.7 | 23 | 11 |
 | driver | 3 | 3.2 | 3.2 | 10 | 10 |
 | array (cell_array) | 20 samples | 0.1 | 0.1 | 2 | 2 |
 | logic | 2, with its planted fault | 0.04 | 0.04 | 0.1 | 0.1 |
 | flow | 1 | 6.3 | 6.3 | 6 | 6 |
-| Sum | | | | 437 | 393 |
+| Sum | | | | 437 | 389 |
 
-The build, the unit tests and the array's DRC, LVS and extraction come on top. The cuts leave the benches near 393 CPU-minutes at these figures (the tone at fast counted at typical's 20.1), still over the budget; the largest parts left are the wake (107), the phases with their samples and fault (92), the tone (72) and the static sweep (53). The wake's after figure was measured on a more loaded machine than its before figure; at the same load the wake cut takes 16 to 18 % off.
+The build, the unit tests and the array's DRC, LVS and extraction come on top. The cuts leave the benches near 389 CPU-minutes at these figures (the tone at fast counted at typical's 20.1), still over the budget; the largest parts left are the wake (103), the phases with their samples and fault (92), the tone (72) and the static sweep (53). The wake's after figures were measured on a more loaded machine than its before figure; at the same load the wake cut takes 16 to 18 % off.
 
 The cuts kept, each checked at one corner against the run before it:
 
@@ -252,7 +252,7 @@ The cuts kept, each checked at one corner against the run before it:
 - Wake: from 30 ns to 218 ns, inside the power-down, the clock comes from a B source with the same 30 ps edges through the same 50 ohm, so that its edges set no breakpoints; the entry and the release keep the pulse source. At slow the power-down (20 to 220 ns) took 5,700 time points instead of 11,205, and the wake deck fell from 38.3 and 39.4 CPU-minutes (the old deck run twice) to 32.8. The wake, clock start, settled level, glitch and clk_out pulse stayed within 0.001 ns, 0.5 ps, 0.001 mV, 0.001 mV and 0.7 ps at slow and at fast. The DAC's power-down current moved from 1.24 to 1.34 uA at slow and from 10.67 to 10.68 uA at fast, where the row reads it. At slow its mean of about 1.3 uA sits under edge currents of up to 18 uA, so where the steps fall across the edges moves the time-weighted mean: the eight step patterns tried gave 1.24 to 1.51 uA. At fast the leakage dominates and the DAC's current plus the logic's went from 16.16 to 16.17 uA.
 - Wake: the logic's leakage run steps at most 20 ps instead of 10 ps and took 2.9 instead of 4.4 CPU-minutes at slow. Its current still decays through the 7 to 9 ns window, so the mean depends a little on the step: 0.1244, 0.1233, 0.1217 and 0.1179 uA at slow with 5, 10, 20 and 50 ps, and 5.491 and 5.485 uA at fast with 10 and 20 ps.
 
-With both cuts a wake run at slow took 35.7 CPU-minutes against 42.7 and 43.8 for the old decks, both measured by timing ngspice on the decks that `signoff sim signoff/avelane.toml wake --corner slow` composes, on this machine while other work loaded it. That misses the aim of 25 CPU-minutes. In the old deck the first 20 ns took 6.0 CPU-minutes with loading and the operating point, the power-down 23 and the 32 ns after the release 9 to 10 (runs stopped at 20 and 220 ns). The power-down took 33,474 Newton iterations of about 41 ms, three for each of its time points; in the two active parts the median step is 10.5 ps and the 50 ps cap binds at 2 of their 4,605 points.
+With both cuts a wake run at slow took 35.7 CPU-minutes against 42.7 and 43.8 for the old decks, both measured by timing ngspice on the decks that `signoff sim signoff/avelane.toml wake --corner slow` composes, on this machine while other work loaded it. Whole `signoff sim signoff/avelane.toml wake --corner NAME --samples 0 -j 1` runs of commit da5d29a, timed with /usr/bin/time, took 34.0 CPU-minutes at slow, 35.3 at fast and 33.5 at typical, with the figures above at slow and fast. That misses the aim of 25 CPU-minutes. In the old deck the first 20 ns took 6.0 CPU-minutes with loading and the operating point, the power-down 23 and the 32 ns after the release 9 to 10 (runs stopped at 20 and 220 ns). The power-down took 33,474 Newton iterations of about 41 ms, three for each of its time points; in the two active parts the median step is 10.5 ps and the 50 ps cap binds at 2 of their 4,605 points.
 
 Tried and not kept:
 
