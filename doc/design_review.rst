@@ -213,7 +213,7 @@ run; "the CI run" is the whole run named in the README.
      - The whole CI took 509 CPU-minutes.
      - serious
      - Budget 300 CPU-minutes, goal 240; cuts in doc/design.md, 'CI time'.
-     - not met: the CI run of commit 8eeea77 is over the budget, with about 408 CPU-minutes of benches by the table in doc/design.md, and ``signoff/pending`` lists the budget as open.
+     - not met: the CI run of commit 8eeea77 is over the budget, with about 405 CPU-minutes of benches by the table in doc/design.md, and ``signoff/pending`` lists the budget as open.
    * - 29
      - vtail, grounded in power-down and recharged by 100 uA, could not feed seven tails within the start budget.
      - serious
@@ -233,7 +233,7 @@ run; "the CI run" is the whole run named in the README.
      - 200 CPU-minutes was out of reach with the cuts listed.
      - serious
      - Budget 300 CPU-minutes, goal 240, and the 2-core consequence stated in the README.
-     - not met: the CI run of commit 8eeea77 is over the budget, with about 408 CPU-minutes of benches by the table in doc/design.md, and ``signoff/pending`` lists the budget as open.
+     - not met: the CI run of commit 8eeea77 is over the budget, with about 405 CPU-minutes of benches by the table in doc/design.md, and ``signoff/pending`` lists the budget as open.
    * - 33
      - A Metal2 rail would short the gate lines, and one pin drains each rail one way.
      - serious

@@ -40,7 +40,7 @@ The array's own configuration (signoff/cell_array.toml) gives a worst difference
 
 The CI run's tone, wake and power benches, the stopped-clock benches other than the one at fast with ck0 high, and the planted faults had not finished when these notes were written; their figures are not given here. The tone, wake and power figures of the first build, in the README of commit 650440d, are not figures of this design.
 
-The whole CI is over its budget of 300 CPU-minutes: doc/design.md ('CI time') gives the CPU of each bench from single runs, about 408 CPU-minutes for the benches, over 50 minutes of wall time on 8 cores, so a 2-core machine would exceed CI's 120 minutes. The budget is listed as open in `signoff/pending`.
+The whole CI is over its budget of 300 CPU-minutes: doc/design.md ('CI time') gives the CPU of each bench from single runs, about 405 CPU-minutes for the benches, over 50 minutes of wall time on 8 cores, so a 2-core machine would exceed CI's 120 minutes. The budget is listed as open in `signoff/pending`.
 
 ## Use
 

@@ -241,7 +241,7 @@ A whole CI run is about its CPU total over the cores, since signoff runs every b
 | phases | 26: three corners, 20 samples, the clock-buffer fault at three corners | 2.1 at typical with the 10 ps step; slow and fast counted at 1.8 | 54 | typical measured on commit a80f1fd's schematic; slow and fast scaled from their 5 ps ratio to typical |
 | tone | 4: three corners and the crossed row at ss and 85 C | 20.1 at typical, 17.0 at slow, 15.3 at the crossed row | 72 | runs of commit 5d55719 (fast counted at typical's figure) |
 | model | 6: three corners, the cell-sizing fault at three corners | 1.9 | 11 | commit 03e5767 |
-| wake | 3 | 35.4 | 106 | commit 03e5767 at slow |
+| wake | 3 | 34.0 at slow, 35.3 at fast, 33.5 at typical | 103 | the wake cuts below, on commit e62f6e1's circuit |
 | sleep_wake | 3 | 9.6 | 29 | commit 03e5767 at slow |
 | stopped_clock_high, stopped_clock_low | 3 each | 8.2 to 12.2 | 63 | runs on the first divider (section 'Power-down with a stopped clock') |
 | pd_delay | 3 | under 0.5 | 1.5 | its configuration note |
@@ -249,21 +249,29 @@ A whole CI run is about its CPU total over the cores, since signoff runs every b
 | driver | 3 | 3.2 | 10 | commit 03e5767 at slow |
 | array and source_network (cell_array) | 20 samples and one network | 0.1 | 2 | commit 03e5767 |
 | logic, flow | 2 and 1 | 0.04 and 6.3 | 6 | commit 03e5767 |
-| Sum | | | 408 | |
+| Sum | | | 405 | |
 
-The build, the unit tests and the array's DRC, LVS and extraction come on top; the README gives the CPU of the whole CI run. The sum is over the budget of 300 CPU-minutes. The largest parts are the wake (106), the tone (72), the stopped-clock benches (63) and the phases with their samples and fault (54).
+The build, the unit tests and the array's DRC, LVS and extraction come on top; the README gives the CPU of the whole CI run. The sum is over the budget of 300 CPU-minutes. The largest parts are the wake (103), the tone (72), the stopped-clock benches (63) and the phases with their samples and fault (54).
 
 The cuts kept, each checked at one corner against the run before it:
 
 - Tone: no 5 ps cap on the time step, which had held 9,300 of the run's 13,400 time points at the cap. At slow the run fell from 26.2 to 17.0 CPU-minutes and from 13,407 to 5,927 time points; the SNDR went from 26.53 to 26.44 dB, the code errors stayed 0 and the full scale went from 365.4 to 365.6 mV. The two waveforms differ by 2.1 mV rms, most of it a 4 ps shift of the output against clk_out, which moves the delay search's pick from 340 to 330 ps. At typical the uncapped run took 20.1 CPU-minutes with its block runs and gave 27.01 dB, no code error and a model error of -0.02 dB, against 27.03 dB, none and -0.05 dB with the cap in the CI run of commit d7480a1.
 - Tone: the model's block runs and the model itself only where a row reads the model's figures. The crossed row at ss and 85 C reads code errors alone, so that run skips them: with the uncapped step it took 15.3 CPU-minutes and gave 26.43 dB, no code error and 342.0 mV. At slow the four block runs took 1.3 CPU-minutes. The crossed run before the cuts was not measured here; the table counts it at the slow run's 26.2.
 - Power: no 5 ps cap on the time step. At typical the run fell from 22.8 CPU-minutes (the loaded CI run of commit d7480a1) to 10.7, with 40.18 mW against 40.12 mW and no code error.
+- Wake: the power-down current is the time-weighted mean of the supply current, the trapezoidal integral over the run's own time points divided by the 100 ns window. The old mean of samples on a fixed 50 ps grid put ten samples at the same phases of every clock period. In the present design they fell in the negative lobes of the clock's edge currents and gave 0.22 uA at slow, where the time-weighted mean of the same run is 1.24 uA. At fast the two agree within 0.3 % (10.64 and 10.67 uA), and in `signoff sim signoff/avelane.toml stopped_clock_high --corner fast`, whose input is still, within 0.02 % (18.807 and 18.804 uA). The stopped-clock benches use the same mean.
+- Wake: from 30 ns to 218 ns, inside the power-down, the clock comes from a B source with the same 30 ps edges through the same 50 ohm, so that its edges set no breakpoints; the entry and the release keep the pulse source. At slow the power-down (20 to 220 ns) took 5,700 time points instead of 11,205, and the wake deck fell from 38.3 and 39.4 CPU-minutes (the old deck run twice) to 32.8. The wake, clock start, settled level, glitch and clk_out pulse stayed within 0.001 ns, 0.5 ps, 0.001 mV, 0.001 mV and 0.7 ps at slow and at fast. The DAC's power-down current moved from 1.24 to 1.34 uA at slow and from 10.67 to 10.68 uA at fast, where the row reads it. At slow its mean of about 1.3 uA sits under edge currents of up to 18 uA, so where the steps fall across the edges moves the time-weighted mean: the eight step patterns tried gave 1.24 to 1.51 uA. At fast the leakage dominates and the DAC's current plus the logic's went from 16.16 to 16.17 uA.
+- Wake: the logic's leakage run steps at most 20 ps instead of 10 ps and took 2.9 instead of 4.4 CPU-minutes at slow. Its current still decays through the 7 to 9 ns window, so the mean depends a little on the step: 0.1244, 0.1233, 0.1217 and 0.1179 uA at slow with 5, 10, 20 and 50 ps, and 5.491 and 5.485 uA at fast with 10 and 20 ps.
+
+With both cuts a wake run at slow took 35.7 CPU-minutes against 42.7 and 43.8 for the old decks, both measured by timing ngspice on the decks that `signoff sim signoff/avelane.toml wake --corner slow` composes, on this machine while other work loaded it. Whole `signoff sim signoff/avelane.toml wake --corner NAME --samples 0 -j 1` runs of commit da5d29a, timed with /usr/bin/time, took 34.0 CPU-minutes at slow, 35.3 at fast and 33.5 at typical, with the figures above at slow and fast. That misses the aim of 25 CPU-minutes. In the old deck the first 20 ns took 6.0 CPU-minutes with loading and the operating point, the power-down 23 and the 32 ns after the release 9 to 10 (runs stopped at 20 and 220 ns). The power-down took 33,474 Newton iterations of about 41 ms, three for each of its time points; in the two active parts the median step is 10.5 ps and the 50 ps cap binds at 2 of their 4,605 points.
 
 - Phases: a 10 ps print step in place of 5 ps, which ngspice also takes as the largest time step. At typical on the present clock path (commit a80f1fd's schematic, one run of each beside the other on a loaded machine) the run fell from 206.5 to 128.6 CPU-seconds; the worst spacing error went from 0.1915 to 0.1920 ps, the divider's share from 0.077 to 0.079 ps, lane 0's high time from 505.57 to 505.52 ps and the spread of the high times from 0.403 to 0.431 ps.
 
 Tried and not kept:
 
-- Wake: the clock from B sources, the same 30 ps edges through the same 50 ohm, with no breakpoints in power-down. At slow it halved the power-down time points (10,955 to 5,436), but devices that are off cost little per point, and the run went from 35.4 to 30.2 CPU-minutes. The wake time, clock start and clk_out pulse stayed the same, but the power-down current moved from 1.15 to 1.43 uA, because its mean samples the current on a fixed 50 ps grid, ten points at the same phases of every clock period, and the clock's edge currents fall on those points differently with other time steps. With the breakpoints kept over that 100 ns window the figure stayed at 1.15 uA and the run took 37.3 CPU-minutes, no gain.
+- Wake: a larger cap on the step. With the pulse clock and a 100 ps cap the run took 36.5 CPU-minutes against 38.3 and 39.4, with 15,045 time points against 15,881. With the B-source clock, caps of 25, 35 and 100 ps took 35.6, 32.2 and 35.2 CPU-minutes against 32.8 at 50 ps, since the larger steps were rejected more often. The wake figures stayed within 0.3 mV and 0.7 ps. The DAC's power-down current at slow was 1.30 uA with the pulse clock and 1.32, 1.34 and 1.36 uA with the B source at 25, 35 and 100 ps.
+- Wake: breakpoints at the start of each clock edge only, from a separate PWL source, with the wave from the B source. Rejected time points rose from 822 to 3,077, the Newton iterations stayed at 56,000, and the run took 37.1 CPU-minutes with a 50 ps cap and with a 100 ps cap; the DAC's power-down current at slow was 1.47 and 1.51 uA.
+- Wake: a shorter active part before the power-down. After the first release the last slot more than half an LSB from the final level comes at 10.3 ns, and the level over 14 to 18 ns is 0.07 mV from that over 16 to 20 ns. Entering power-down at 18 ns would save about 180 of the first part's 1,760 time points, under half a CPU-minute, so the entry stays at 20 ns.
+- Wake: the run ends 32 ns after the release so that a wake up to the 30 ns limit prints its figure; the wake at slow is 14.8 ns. The deck saves 11 vectors, all of them used.
 - Static sweep: raising the iteration limit of a DC point (itl2) and device bypass left the sweep's 4,128 Newton iterations at slow about the same (4,436 and 4,128) and its CPU within the scatter; each of the 64 points needs about 65 iterations of 25 ms.
 - Static sweep as a stepped transient. Each of the 64 steps was held for 10 ns behind 50 ps data edges, from sources whose codes move linearly between whole steps; the time step had no error control (trtol=1000), so it grew from 0.5 ns after each edge to 5 ns, and each level was read at the last point of its hold. The levels agreed with the DC sweep within 7 uV (2 uV at slow) and the figures as in the table below, but the runs were not cheaper where most of them run. At slow a run fell from 4,361 to 2,252 Newton iterations and from 147.9 to 93.6 CPU-seconds; at typical it rose from 2,466 to 2,901 iterations and from 93.4 to 115.1 CPU-seconds, and at fast from 2,066 to 2,692 and from 80.4 to 104.7. With 22 of the bench's 26 runs at typical, the CI total would grow. At slow most of a DC point's iterations go to the nodes between the stacked transistors of the flipped driver's clocked inverter, whose levels leakage sets and which Newton, with no voltage limiting in the PSP model, crosses a thermal voltage or so at a time; the transient leaves them on their capacitance. At typical a flip costs 29 iterations in a bench of one driver and about 35 in the whole DAC, and the transient's settling after each edge costs more than that. Holds of 5 to 20 ns and steps of up to 10 ns did no better at typical: the first 17 steps took 950 to 1,206 iterations, against 966 in the DC sweep.
 - Static sweep with sources that move linearly between whole steps, in the DC sweep itself. At whole steps they equal the hard thresholds, and the first 17 points at slow took the same 1,513 iterations; sweeping in half and quarter steps, so that Newton starts closer, took 1,893 and 2,031.
