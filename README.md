@@ -14,7 +14,7 @@ The design is described in [doc/design.md](doc/design.md), the plan's review in 
 
 ## Results
 
-The figures below come from the whole `.ci/run` of commit 8eeea77 on a clean clone (the "CI run"), except where the source names a `signoff sim` run. That CI run did not end green: its tone rows failed, because the model's clock block bench (benches/model_clock.sp) lacked the array's reference diode on vbias, which the new tail bias follows, so its clock never started; the last commit adds the diode, and `signoff sim signoff/avelane.toml tone --corner tt` on it gives the tone figures below. A whole CI run of the last commit was not made. The row driver_off_slow missed by 0.57 mV and is listed in `signoff/pending`. Every figure is from transistor-level simulation, with the cell array as its drawn layout's capacitance extraction (the "extracted array") and every other block as its schematic, except where the source says model, RTL or routed logic. Limits are the specification's, or the project's own where marked.
+The figures below come from the whole `.ci/run` of commit 8eeea77 on a clean clone (the "CI run"), except where the source names a `signoff sim` run. That CI run did not end green: its tone rows failed, because the model's clock block bench (benches/model_clock.sp) lacked the array's reference diode on vbias, which the new tail bias follows, so its clock never started; a later commit adds the diode. With it the block's deck, run alone at typical with ngspice in the folder of a `signoff sim` tone run, gives the four phases in turn, 250 ps apart; that `signoff sim` run itself reached the tone's 45-minute time-out on the loaded machine before its model blocks finished, so no tone figure of the second clock path is given. A whole CI run of the last commit was not made. A later commit also takes the wake bench's power-down current as a time-weighted mean with a breakpoint-free clock in power-down (doc/design.md, 'CI time'), so the wake figures of a new run will differ slightly from those of commit 8eeea77. The row driver_off_slow missed by 0.57 mV and is listed in `signoff/pending`. Every figure is from transistor-level simulation, with the cell array as its drawn layout's capacitance extraction (the "extracted array") and every other block as its schematic, except where the source says model, RTL or routed logic. Limits are the specification's, or the project's own where marked.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
