@@ -188,7 +188,7 @@ run; "the CI run" is the whole run named in the README.
      - With the input clock stopped and ck0 high, pd left the analog at full power.
      - serious
      - analog_run = not pd, or clock_run and not the delayed pd; the delay (xschem/pd_delay.sch) acts on assertion only.
-     - stopped_clock_high and stopped_clock_low at every corner: in one ``signoff sim`` run at fast before the last resizing, 18.9 uA from 5 to 15 ns after pd and a wake of 8.19 ns after the restart (doc/design.md); in the CI run of commit 8eeea77, ck0 high at fast: 18.99 uA, the analog stopping 1.74 ns after pd, a wake of 8.71 ns and a shortest clk_out pulse of 458 ps; the other runs were not finished when this was written.
+     - stopped_clock_high and stopped_clock_low at every corner: in one ``signoff sim`` run at fast before the last resizing, 18.9 uA from 5 to 15 ns after pd and a wake of 8.19 ns after the restart (doc/design.md); in the CI run of commit 8eeea77, ck0 high: 12.06, 16.09 and 18.99 uA at tt, slow and fast, wakes of 8.23, 10.84 and 8.71 ns and shortest clk_out pulses of 481, 463 and 458 ps; ck0 low at fast 16.27 uA; the other ck0-low runs were not finished when this was written.
    * - 24
      - The pending row of phase_mismatch claimed a limit out of reach without the named cure tried.
      - serious

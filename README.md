@@ -30,7 +30,7 @@ The figures below come from the whole `.ci/run` of commit 8eeea77 on a clean clo
 | Wake after an unlimited sleep | project: at most 30 ns | 9.23 ns | 9.84 ns | 9.20 ns | extracted array |
 | First regular phase edge after that release | project: at most 1 ns | **1.11 ns** | **1.49 ns** | 0.81 ns | extracted array; unmet at tt and slow, in signoff/pending |
 | vtail within 5 mV of its final value after that release | (printed) | 9.2 ns | 4.7 ns | 12.0 ns | extracted array |
-| Input clock stopped with ck0 high: supply current 5 to 15 ns after pd, wake after the restart, shortest clk_out pulse | project: at most 20 uA at fast, 30 ns, at least 400 ps | | | 18.99 uA, 8.71 ns, 458 ps | extracted array |
+| Input clock stopped with ck0 high: supply current 5 to 15 ns after pd, wake after the restart, shortest clk_out pulse | project: at most 20 uA at fast, 30 ns, at least 400 ps | 12.06 uA, 8.23 ns, 481 ps | 16.09 uA, 10.84 ns, 463 ps | 18.99 uA, 8.71 ns, 458 ps | extracted array |
 | Driver low level above the common source | project: 400, 465, 310 mV at most | 355.1 mV | **465.6 mV, unmet** | 246.4 mV | extracted array; in signoff/pending |
 | Driver crossing as a fraction of the swing | project: at least 0.5 | 0.58 | 0.57 | 0.57 | extracted array |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL in Icarus |
@@ -38,7 +38,7 @@ The figures below come from the whole `.ci/run` of commit 8eeea77 on a clean clo
 
 The array's own configuration (signoff/cell_array.toml) gives a worst difference of 0.079 mV between two cells' sources in the drawn vss network (project row: at most 0.5 mV; `signoff sim signoff/cell_array.toml source_network`, commit 833b699). Unmet rows and open items are listed in `signoff/pending`, each with its reason.
 
-The CI run's tone, wake and power benches, the stopped-clock benches other than the one at fast with ck0 high, and the planted faults had not finished when these notes were written; their figures are not given here. The tone, wake and power figures of the first build, in the README of commit 650440d, are not figures of this design.
+The CI run's tone, wake and power benches, the stopped-clock benches with ck0 low (16.27 uA at fast, the others unfinished), and the planted faults had not finished when these notes were written; their figures are not given here. The tone, wake and power figures of the first build, in the README of commit 650440d, are not figures of this design.
 
 The whole CI is over its budget of 300 CPU-minutes: doc/design.md ('CI time') gives the CPU of each bench from single runs, about 405 CPU-minutes for the benches, over 50 minutes of wall time on 8 cores, so a 2-core machine would exceed CI's 120 minutes. The budget is listed as open in `signoff/pending`.
 
