@@ -17,7 +17,7 @@ xsource clk_out code[0] code[1] code[2] code[3] code[4] code[5] code[6] code[7] 
 .control
 set num_threads=1
 save v(outp) v(outn) v(clk_out) i(vdda) i(vddd) i(vload)
-tran 50p 13n
+tran 50p 14n
 let vdiff = v(outp) - v(outn)
 let isupply = -(i(vdda) + i(vddd) + i(vload))
 set wr_singlescale

@@ -5,7 +5,8 @@ from .table import MeasurementError, emit, read_table, run_folder, run_post
 from .tone import LATENCY_CYCLES
 
 # Release from power-down at 0.3 ns, the divider's start, the clock gate's two synchroniser cycles and
-# the pipeline put the slot after sample 0 near 9.65 ns at typical.
+# the pipeline put the slot after sample 0 near 10.45 ns at typical on the second clock path (clk_out
+# first rises at 4.20 ns), 0.8 ns later than on the first, so the run ends at 14 ns to hold 11 slots.
 SETTLE = 9.75e-9
 
 

@@ -224,6 +224,21 @@ def test_power_needs_a_clean_record_and_averages_the_supply():
         power_figures(time, value, clock, power, 1.2, 4, 8.5e-9)
 
 
+def test_power_counts_its_slots_from_a_clock_that_starts_after_settle():
+    from measure.power import power_figures
+    first_edge = 0.3e-9
+    held_time, held_value = held_output(CODES, first_edge + 4e-9, 0.0, repeats=1)
+    time = np.arange(0, 9e-9, 5e-12)
+    value = np.interp(time, held_time, held_value, left=0.0)
+    clock = phase_zero(time, first_edge)
+    power = np.where(time > 5e-9, 0.05, 0.2)
+    # The sampled clock crosses mid-level at 0.2975 ns, so sample 0's slot starts at 4.2975 ns and the
+    # first counted one at 4.5475 ns; 14 whole slots follow, 0.4525 ns of them at the higher power.
+    errors, mean = power_figures(time, value, clock, power, 1.2, 4, 3.5e-9)
+    assert errors == 0
+    assert mean == pytest.approx((0.4525 * 0.2 + 3.0475 * 0.05) / 3.5, rel=2e-3)
+
+
 def test_the_wake_transient_of_the_first_two_cycles_is_left_out():
     from measure.tone import START_SLOTS, tone_figures
     latency = 4
