@@ -196,6 +196,7 @@ What failed, and what was done:
 - The tone at ss and 85 C had one code error, 0.25 LSB off in the record's sixth slot at 15.3 ns: the divider starts 4.7 ns after release there, and the record began before the wake had settled. The record now starts at 18 ns and the run lasts 53 ns; the project row function_hot keeps this case in CI (the tone at the slow corner at 85 C).
 - At ss with the passives at bcs the divider starts 8.1 ns after release, so the 47 ns tone run could not hold the record; in the longer run the output converts (26.2 dB) but its full scale is 292 mV, 27 % low, which is outside the measurement's 20 % gain window, so every slot counts as a code error. The static full scale there was 345 mV; the rest is the dynamic loss at ss (340 against 398 mV at the locked slow corner before the full-scale tracking), whose cause in the switching is not found yet. With the full-scale tracking the static full scale there is 379 mV and the tone finds 319.7 mV, still 0.1 % outside the window (tone at that corner on commit cf1bcbf's design, outside CI). This case is listed in signoff/pending.
 - The divider's start after an unlimited sleep is slower at ss and 85 C (4.7 ns) and at ss with bcs passives (8.1 ns) than at the locked slow corner (3.9 ns); it stays pending with the clock_start row.
+- On the second clock path (commit 80ce1b4, `signoff sim` of sleep_wake with `--at temp=85` at slow, and at a scratch corner ss, 1.08 V, 0 C with the passives at bcs) regular phases start 1.53 ns after release at ss and 85 C and 1.46 ns at ss with bcs passives, against 1.49 ns at the locked slow corner; the wakes are 11.13 and 8.57 ns, and vtail comes within 5 mV of its final value after 16.99 and 4.49 ns. Both starts stay over the 1 ns of the clock_start row, pending with it.
 - The divider and clock buffers draw up to 3.79 and 1.69 mA at ff, 1.32 V and 0 C, over the plan's 3 and 1.5 mA.
 
 ## Real-number model

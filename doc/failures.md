@@ -147,3 +147,7 @@ The phases bench measures from 3.5 to 7.5 ns after release, while the tails' rel
 ## Short clk_out low phases at fast
 
 The first stopped_clock_high run at fast on the DC-coupled divider gave a shortest clk_out pulse of 374 ps against the project's 400 ps. It was no cut pulse but an ordinary low phase: the clock buffers, tuned on the first divider, held ck high for 636 ps of each 1000 ps at fast once vtail had settled (589 ps at typical), and the high time grew through the 20 ns after each release as the release kick left vtail. The buffer's first inverter now has ten 1 um NMOS instead of four, which puts its threshold lower on the slowly rising amp node: settled high times of 526 to 542 ps across the corners in 20 ns phases runs, before the divider's tails were widened, which shortens them further (504 to 520 ps in the phases window).
+
+## Code errors at ss and 85 C on the second clock path
+
+The CI run of commit faca4ac gave 4 code errors in the tone at ss, 1.08 V and 85 C (project row function_hot), where the first build had none; `signoff sim` of the tone there reproduced them (26.77 dB, full scale 346 mV, worst residual 0.315 LSB, spread over the record, not at its start). The phases there are regular (high times 493.5 ps, spread 0.2 ps), so the clock path is not the cause. A run of the same deck to 27 ns with lane 0's switch gates saved shows the gates swinging only 270 mV (vlow 818 mV, high 1080 mV) and taking about 300 ps to move 200 mV apart, so the output settles through the whole 250 ps slot with a time constant near 80 ps and never flattens; 20 ps either side of the best delay gives 61 and 65 code errors. Two driver changes were run on the same deck outside CI: the shared cut-off devices at twice their width (12 um up, 8 um down), which loads no switching node, gave 1 code error and 355.6 mV; with the output stage 1.25 times wider as well (3 um up, 2 um down) 2 code errors and 361.7 mV. Neither was kept; the row stays open in `signoff/pending`. The dynamic full-scale loss at slow has the same cause.
