@@ -163,7 +163,7 @@ Findings on the first build and the second design
 
 The design review's findings 21 to 34 came from a reading of the first build and of the plan's second
 design. They keep the review's own numbers, which overlap the project's rows above. Results name their
-run; "the CI run" is the whole run named in the README.
+run; "the CI run" is the whole run named in the README (commit 404e117).
 
 .. list-table::
    :header-rows: 1
@@ -178,22 +178,22 @@ run; "the CI run" is the whole run named in the README.
      - Only rising edges were timed, although in return-to-zero each slot boundary is a rising edge in one buffer and a falling edge in another.
      - serious
      - The phases bench prints each lane's high time and the spread of the four; project rows pulse_spread (every corner) and pulse_spread_mismatch (20 samples), both at most 5 ps.
-     - phases: spread 0.43, 0.23 and 0.21 ps at tt, slow and fast (the CI run of commit 8eeea77); 20 samples: worst 14.5 ps, open in ``signoff/pending`` with its attempts.
+     - phases: spread 0.43, 0.23 and 0.21 ps at tt, slow and fast (the CI run); 20 samples: mean 5.68 ps, worst 14.54 ps, open in ``signoff/pending`` with its attempts.
    * - 22
      - The latch current came from clock devices near threshold, AC-coupled from the input buffer; the buffers' tails were switches at vddd.
      - serious
      - A DC-coupled divider with three-level latches on mirrored tails (doc/design.md, 'Latch choice'). The buffers keep a switched tail, now gated by the power-down net; the two mirrored tails tried are in doc/failures.md and the mirrored tail is open in ``signoff/pending``.
-     - phases, 20 samples: worst 4.78 ps of 20 samples (aim 3.5 ps missed), sigma 1.78 ps over the 80 spacings; at most 2.40 ps at the divider outputs and 3.87 ps of buffer delay step (the CI run of commit 8eeea77). sleep_wake: first regular phase edge 1.11 and 1.49 ns after release at tt and slow (the CI run), 0.79 ns at fast (``signoff sim`` of commit 38a9c73); open in ``signoff/pending``, with the cause in doc/failures.md.
+     - phases, 20 samples: worst 4.78 ps of 20 samples (aim 3.5 ps missed), sigma 1.79 ps over the 80 spacings (the CI run). sleep_wake: first regular phase edge 1.11, 1.49 and 0.81 ns after release at tt, slow and fast (the CI run); open in ``signoff/pending`` at tt and slow, with the cause in doc/failures.md.
    * - 23
      - With the input clock stopped and ck0 high, pd left the analog at full power.
      - serious
      - analog_run = not pd, or clock_run and not the delayed pd; the delay (xschem/pd_delay.sch) acts on assertion only.
-     - stopped_clock_high and stopped_clock_low at every corner: in one ``signoff sim`` run at fast before the last resizing, 18.9 uA from 5 to 15 ns after pd and a wake of 8.19 ns after the restart (doc/design.md); in the CI run of commit 8eeea77, ck0 high: 12.06, 16.09 and 18.99 uA at tt, slow and fast, wakes of 8.23, 10.84 and 8.71 ns and shortest clk_out pulses of 481, 463 and 458 ps; ck0 low at fast 16.27 uA; the other ck0-low runs were not finished when this was written.
+     - stopped_clock_high and stopped_clock_low at every corner (the CI run): ck0 high 12.05, 16.08 and 18.99 uA at tt, slow and fast from 5 to 15 ns after pd, wakes of 8.23, 10.84 and 8.71 ns, shortest clk_out pulses of 481, 463 and 458 ps; ck0 low 8.88, 8.81 and 16.27 uA, wakes of 8.23, 10.84 and 8.46 ns, pulses of 481, 462 and 458 ps. All met.
    * - 24
      - The pending row of phase_mismatch claimed a limit out of reach without the named cure tried.
      - serious
      - The second clock path was built; the phases bench prints each spacing and the divider's and buffers' shares.
-     - phases, 20 samples: worst 4.78 ps of 20 samples (aim 3.5 ps missed), sigma 1.78 ps over the 80 spacings; at most 2.40 ps at the divider outputs and 3.87 ps of buffer delay step (the CI run of commit 8eeea77).
+     - phases, 20 samples: worst 4.78 ps of 20 samples (aim 3.5 ps missed), sigma 1.79 ps over the 80 spacings; at most 2.40 ps at the divider outputs and 3.87 ps of buffer delay step (the CI run).
    * - 25
      - The array's 64 sources returned through 0.6 um Metal1 rails to one pin, 24 to 74 mV above it by the plan's resistor model.
      - serious
@@ -202,38 +202,38 @@ run; "the CI run" is the whole run named in the README.
    * - 26
      - The tone finds less full scale at slow than the static bench, and at ss with bcs passives every slot falls outside the gain window.
      - serious
-     - Not yet mended; the cause is to be found from the slow tone's gate and switch currents.
-     - not rerun for this finding; the crossed case stays open in ``signoff/pending``.
+     - Not yet mended. A tone run at ss, 1.08 V and 85 C with lane 0's switch gates saved shows gates swinging 270 mV and taking about 300 ps to move 200 mV apart, so the output settles through the whole slot (doc/failures.md).
+     - tone at slow: 367.9 mV against the static 429.1 mV (the CI run); at ss, 1.08 V and 85 C 346.2 mV and 4 code errors (function_hot, the CI run); both open in ``signoff/pending`` with the crossed case.
    * - 27
      - The phases bench biased the divider from its own ideal sources.
      - serious
      - The phases bench takes vtail and vlow from the bias_mirror block, with the cells' reference diode and gate capacitance on vbias, and starts from the power-down operating point.
-     - phases at every corner (the CI run).
+     - phases at every corner (the CI run): spacing errors 0.19, 0.32 and 0.40 ps.
    * - 28
      - The whole CI took 509 CPU-minutes.
      - serious
      - Budget 300 CPU-minutes, goal 240; cuts in doc/design.md, 'CI time'.
-     - not met: the CI run of commit 8eeea77 is over the budget, with about 405 CPU-minutes of benches by the table in doc/design.md, and ``signoff/pending`` lists the budget as open.
+     - not met: the CI run took 527 CPU-minutes (user and system time of the whole ``.ci/run``) and 77 minutes on 8 cores; ``signoff/pending`` lists the budget as open.
    * - 29
      - vtail, grounded in power-down and recharged by 100 uA, could not feed seven tails within the start budget.
      - serious
-     - vtail is vbias through 1 kohm of rppd, and every tail is a cell-source finger, so vtail needs no current and holds through any sleep; the tails are cut by their headers, not by vtail.
-     - sleep_wake: vtail within 5 mV of its final value 9.2 ns after release at tt and 4.7 ns at slow (the CI run); the wake after an unlimited sleep 9.2 and 9.8 ns.
+     - vtail is vbias through about 250 ohm of rppd, and every tail is a cell-source finger, so vtail needs no current and holds through any sleep; the tails are cut by their headers, not by vtail.
+     - sleep_wake (the CI run): vtail within 5 mV of its final value 9.24, 4.74 and 11.99 ns after release at tt, slow and fast; the wake after an unlimited sleep 9.23, 9.84 and 9.20 ns.
    * - 30
      - A three-level latch stack has no room at 1.08 V at the first densities, and clock gates at vddd in power-down leak through a held-high output.
      - serious
      - The latch was chosen from a DC operating point at ss and ff with every gate at or below vddd (doc/design.md); the clock pairs' gates are pulled low in power-down.
-     - the operating points in doc/design.md; pd_current at fast in the wake bench, not finished in the CI run when this was written.
+     - the operating points in doc/design.md; pd_current at fast in the wake bench 16.2 uA, the DAC's 10.7 uA and the logic's leakage 5.5 uA (the CI run).
    * - 31
      - A symmetric delay on pd would delay every release; a transport delay passes short pulses late.
      - serious
      - The delay recharges its ramp as soon as pd falls, so it acts on assertion only; the release passes pd itself through one NAND.
-     - pd_delay at every corner: D 1.68, 2.19 and 1.42 ns at tt, slow and fast, pulses up to 1.35 ns ignored; stopped_clock_low's 1 ns pd pulse cuts no clk_out pulse (the CI run).
+     - pd_delay at every corner: D 1.68, 2.19 and 1.42 ns at tt, slow and fast, pulses up to 1.55, 2.00 and 1.35 ns ignored; stopped_clock_low's 1 ns pd pulse cuts no clk_out pulse (the CI run).
    * - 32
      - 200 CPU-minutes was out of reach with the cuts listed.
      - serious
      - Budget 300 CPU-minutes, goal 240, and the 2-core consequence stated in the README.
-     - not met: the CI run of commit 8eeea77 is over the budget, with about 405 CPU-minutes of benches by the table in doc/design.md, and ``signoff/pending`` lists the budget as open.
+     - not met: the CI run took 527 CPU-minutes (user and system time of the whole ``.ci/run``) and 77 minutes on 8 cores; ``signoff/pending`` lists the budget as open.
    * - 33
      - A Metal2 rail would short the gate lines, and one pin drains each rail one way.
      - serious
@@ -243,4 +243,4 @@ run; "the CI run" is the whole run named in the README.
      - At release the four clock outputs rose together and the output swung to -110 mV before any data.
      - serious
      - In power-down the clock buffers hold every ck high, so every driver latch is transparent and shows the logic's balanced zero; the divider starts from its forced state in phase order.
-     - wake at every corner (wake_glitch), not finished in the CI run when this was written.
+     - wake at every corner (the CI run): wake_glitch 4.75, 4.43 and 4.54 mV at tt, slow and fast, against 12.5 mV.

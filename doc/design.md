@@ -252,7 +252,26 @@ A whole CI run is about its CPU total over the cores, since signoff runs every b
 | logic, flow | 2 and 1 | 0.04 and 6.3 | 6 | commit 03e5767 |
 | Sum | | | 405 | |
 
-The build, the unit tests and the array's DRC, LVS and extraction come on top; the README gives the CPU of the whole CI run. The sum is over the budget of 300 CPU-minutes. The largest parts are the wake (103), the tone (72), the stopped-clock benches (63) and the phases with their samples and fault (54).
+The build, the unit tests and the array's DRC, LVS and extraction come on top; the README gives the CPU of the whole CI run.
+
+The whole CI run of commit 404e117 took 527 CPU-minutes (user and system time of `.ci/run` under /usr/bin/time) and 77 minutes of wall time on 8 cores, of which the DAC's spec check took 69 minutes. The table above, from single runs, undercounts: in the CI run eight runs shared the cores, and each ran about a fifth slower than alone (the wake at fast took 41.9 minutes against 35.3). The minutes each bench's runs took in the CI run, from the first to the last file written in each run folder, are below; they add up to 548, close to the measured CPU, since each run is one single-threaded ngspice.
+
+| Bench | Runs | Minutes in the CI run | Longest run |
+|---|---|---|---|
+| wake | 3 | 122.1 | 41.9 |
+| tone | 4 | 101.8 | 26.9 |
+| phases | 23, and the clock-buffer fault | 59.9, and 5.1 | 2.8 |
+| static | 23, and the cell-sizing fault | 54.0, and 3.5 | 3.1 |
+| stopped_clock_low | 3 | 48.6 | 16.8 |
+| sleep_wake | 3 | 43.6 | 15.1 |
+| stopped_clock_high | 3 | 43.2 | 15.2 |
+| flow | 1 | 28.8 | 28.8 |
+| power | 1 | 14.9 | 14.9 |
+| driver | 3 | 10.2 | 3.6 |
+| model | 3, and the cell-sizing fault | 6.5, and 4.5 | 2.2 |
+| pd_delay | 3 | 1.4 | 0.5 |
+
+The power bench's run now ends at 14 ns and took 15.0 CPU-minutes alone at typical. The sum is over the budget of 300 CPU-minutes. The largest parts are the wake (103), the tone (72), the stopped-clock benches (63) and the phases with their samples and fault (54).
 
 The cuts kept, each checked at one corner against the run before it:
 
