@@ -117,14 +117,15 @@ C {lab_pin.sym} 1900 -380 0 1 {name=l63 lab=vtail}
 C {lab_pin.sym} 1900 -320 0 1 {name=l64 lab=vss}
 T {0.15 pF beside the tails' own gates} 1970 -375 0 0 0.2 0.2 {}
 T {vlow: cell replica and PMOS follower} 1740 -230 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -120 0 0 {name=Mreplica_switch l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -120 0 0 {name=Mreplica_switch l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -150 0 1 {name=l65 lab=vdda}
 C {lab_pin.sym} 1780 -120 0 0 {name=l66 lab=pd_n}
 C {lab_pin.sym} 1820 -90 0 1 {name=l67 lab=replica_common}
 C {lab_pin.sym} 1820 -120 0 1 {name=l68 lab=vss}
-T {under half the scaled cell switch (1.6 um): replica_common
-sits about 0.14 V below the cells' common source, which
-takes back most of the follower's 0.47 V} 1890 -145 0 0 0.2 0.2 {}
+T {about a third of the scaled cell switch (1.6 um): replica_common
+sits about 0.15 V below the cells' common source, which
+takes back most of the follower's 0.47 V; at 0.6 um the
+low level sat 0.6 mV over the project's 465 mV at slow} 1890 -145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 30 0 0 {name=Mreplica_source l=0.72u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 0 0 1 {name=l69 lab=replica_common}
 C {lab_pin.sym} 1780 30 0 0 {name=l70 lab=vbias}
