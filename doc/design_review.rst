@@ -163,7 +163,7 @@ Findings on the first build and the second design
 
 The design review's findings 21 to 34 came from a reading of the first build and of the plan's second
 design. They keep the review's own numbers, which overlap the project's rows above. Results name their
-run; "the CI run" is the whole run named in the README (commit 404e117).
+run; "the CI run" is the whole run named in the README (commit edd719a).
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +188,7 @@ run; "the CI run" is the whole run named in the README (commit 404e117).
      - With the input clock stopped and ck0 high, pd left the analog at full power.
      - serious
      - analog_run = not pd, or clock_run and not the delayed pd; the delay (xschem/pd_delay.sch) acts on assertion only.
-     - stopped_clock_high and stopped_clock_low at every corner (the CI run): ck0 high 12.05, 16.08 and 18.99 uA at tt, slow and fast from 5 to 15 ns after pd, wakes of 8.23, 10.84 and 8.71 ns, shortest clk_out pulses of 481, 463 and 458 ps; ck0 low 8.88, 8.81 and 16.27 uA, wakes of 8.23, 10.84 and 8.46 ns, pulses of 481, 462 and 458 ps. All met.
+     - stopped_clock_high and stopped_clock_low at every corner (the CI run): ck0 high 12.10, 16.11 and 19.03 uA at tt, slow and fast from 5 to 15 ns after pd, wakes of 8.23, 10.84 and 8.46 ns, shortest clk_out pulses of 481, 464 and 458 ps; ck0 low 8.93, 8.82 and 16.30 uA, wakes of 8.23, 10.34 and 8.21 ns, pulses of 481, 462 and 458 ps. All met.
    * - 24
      - The pending row of phase_mismatch claimed a limit out of reach without the named cure tried.
      - serious
@@ -203,7 +203,7 @@ run; "the CI run" is the whole run named in the README (commit 404e117).
      - The tone finds less full scale at slow than the static bench, and at ss with bcs passives every slot falls outside the gain window.
      - serious
      - Not yet mended. A tone run at ss, 1.08 V and 85 C with lane 0's switch gates saved shows gates swinging 270 mV and taking about 300 ps to move 200 mV apart, so the output settles through the whole slot (doc/failures.md).
-     - tone at slow: 367.9 mV against the static 429.1 mV (the CI run); at ss, 1.08 V and 85 C 346.2 mV and 4 code errors (function_hot, the CI run); both open in ``signoff/pending`` with the crossed case.
+     - tone at slow: 371.3 mV against the static 430.1 mV (the CI run); at ss, 1.08 V and 85 C 352.9 mV and 3 code errors (function_hot, the CI run); both open in ``signoff/pending`` with the crossed case.
    * - 27
      - The phases bench biased the divider from its own ideal sources.
      - serious
@@ -213,12 +213,12 @@ run; "the CI run" is the whole run named in the README (commit 404e117).
      - The whole CI took 509 CPU-minutes.
      - serious
      - Budget 300 CPU-minutes, goal 240; cuts in doc/design.md, 'CI time'.
-     - not met: the CI run took 527 CPU-minutes (user and system time of the whole ``.ci/run``) and 77 minutes on 8 cores; ``signoff/pending`` lists the budget as open.
+     - not met: the CI run took 455 CPU-minutes (user and system time of the whole ``.ci/run``) and 65 minutes on 8 cores (the run of commit 404e117: 527 and 77); ``signoff/pending`` lists the budget as open.
    * - 29
      - vtail, grounded in power-down and recharged by 100 uA, could not feed seven tails within the start budget.
      - serious
      - vtail is vbias through about 250 ohm of rppd, and every tail is a cell-source finger, so vtail needs no current and holds through any sleep; the tails are cut by their headers, not by vtail.
-     - sleep_wake (the CI run): vtail within 5 mV of its final value 9.24, 4.74 and 11.99 ns after release at tt, slow and fast; the wake after an unlimited sleep 9.23, 9.84 and 9.20 ns.
+     - sleep_wake (the CI run): vtail within 5 mV of its final value 9.24, 4.74 and 11.99 ns after release at tt, slow and fast; the wake after an unlimited sleep 8.73, 9.34 and 9.20 ns.
    * - 30
      - A three-level latch stack has no room at 1.08 V at the first densities, and clock gates at vddd in power-down leak through a held-high output.
      - serious
@@ -233,7 +233,7 @@ run; "the CI run" is the whole run named in the README (commit 404e117).
      - 200 CPU-minutes was out of reach with the cuts listed.
      - serious
      - Budget 300 CPU-minutes, goal 240, and the 2-core consequence stated in the README.
-     - not met: the CI run took 527 CPU-minutes (user and system time of the whole ``.ci/run``) and 77 minutes on 8 cores; ``signoff/pending`` lists the budget as open.
+     - not met: the CI run took 455 CPU-minutes (user and system time of the whole ``.ci/run``) and 65 minutes on 8 cores (the run of commit 404e117: 527 and 77); ``signoff/pending`` lists the budget as open.
    * - 33
      - A Metal2 rail would short the gate lines, and one pin drains each rail one way.
      - serious
@@ -243,4 +243,4 @@ run; "the CI run" is the whole run named in the README (commit 404e117).
      - At release the four clock outputs rose together and the output swung to -110 mV before any data.
      - serious
      - In power-down the clock buffers hold every ck high, so every driver latch is transparent and shows the logic's balanced zero; the divider starts from its forced state in phase order.
-     - wake at every corner (the CI run): wake_glitch 4.75, 4.43 and 4.54 mV at tt, slow and fast, against 12.5 mV.
+     - wake at every corner (the CI run): wake_glitch 4.74, 4.43 and 4.54 mV at tt, slow and fast, against 12.5 mV.

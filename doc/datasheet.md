@@ -63,57 +63,57 @@ Every clk_out pulse is a whole ck0 high phase, so the user's logic sees no runt 
 
 ## Electrical characteristics
 
-Supplies 1.08 to 1.32 V and 0 to 85 C: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with resistors and capacitors at wcs; fast is ff, 1.32 V, 85 C with them at bcs. The table below comes from the whole CI run of commit 404e117, on the second clock path (a DC-coupled divider). Its unmet project rows are open in the sign-off's pending list: the spread of the lanes' high times under mismatch, the clock start at typical and slow, the driver's low level at slow by 0.6 mV, and the main function at ss, 1.08 V and 85 C, where the tone finds 4 slots a little more than a quarter LSB off (the output there settles through the whole slot). The crossed corners of these ranges were run once outside CI; their figures are in the design notes (doc/design.md, 'Crossed corners'), and one of them, ss at 0 C with the passives at bcs, finds a tone full scale just outside the measurement's gain window.
+Supplies 1.08 to 1.32 V and 0 to 85 C: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with resistors and capacitors at wcs; fast is ff, 1.32 V, 85 C with them at bcs. The table below comes from the whole CI run of commit edd719a, on the second clock path (a DC-coupled divider). Its unmet project rows are open in the sign-off's pending list: the spread of the lanes' high times under mismatch, the clock start at typical and slow, and the main function at ss, 1.08 V and 85 C, where the tone finds 3 slots a little more than a quarter LSB off (the output there settles through the whole slot). The crossed corners of these ranges were run once outside CI; their figures are in the design notes (doc/design.md, 'Crossed corners'), and one of them, ss at 0 C with the passives at bcs, finds a tone full scale just outside the measurement's gain window.
 
 <!-- The table between these markers is written by doc/datasheet_table.py from a signoff run's values. -->
 <!-- table start -->
-Figures from the whole CI run of commit 404e117. A mismatch row gives least / mean / greatest of its samples at typical. 'schematic, extracted array' means every block as its schematic with the cell array as its drawn layout's extraction.
+Figures from the whole CI run of commit edd719a. A mismatch row gives least / mean / greatest of its samples at typical. 'schematic, extracted array' means every block as its schematic with the cell array as its drawn layout's extraction.
 
 | Parameter | Limit | tt | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|
-| SNDR in 0 to 1 GHz, coherent full-scale tone in bin 29 of a 128-sample record (0.906 GHz), whole DAC on transistors with the extracted cell array | at least 22 dB | 27.16 | 26.65 | 27.31 | met | schematic, extracted array |
-| stretch: SNDR at typical | at least 24 dB | 27.16 |  |  | met (stretch) | schematic, extracted array |
+| SNDR in 0 to 1 GHz, coherent full-scale tone in bin 29 of a 128-sample record (0.906 GHz), whole DAC on transistors with the extracted cell array | at least 22 dB | 27.15 | 26.65 | 27.27 | met | schematic, extracted array |
+| stretch: SNDR at typical | at least 24 dB | 27.15 |  |  | met (stretch) | schematic, extracted array |
 | output slots of the tone record whose level is not the sum of its two overlapping samples, whole DAC on transistors | at most 0 | 0 |  |  | met | schematic, extracted array |
 | the main function at every corner | at most 0 | 0 | 0 | 0 | met | schematic, extracted array |
-| model SNDR minus transistor SNDR on the same tone, model parameters from block runs at the same corner | -1.5 to 1.5 dB | -0.2223 | 0.2145 | -0.179 | met | model against schematic, extracted array |
-| worst INL of the four sub-DACs, endpoint fit, transistors, mismatch at typical, untrimmed | at most 0.25 LSB | 0.01846 / 0.02723 / 0.05521 (20 samples) |  |  | met | schematic, extracted array |
-| worst DNL of the four sub-DACs, transistors, mismatch at typical, untrimmed | at most 0.25 LSB | 0.0151 / 0.01885 / 0.02782 (20 samples) |  |  | met | schematic, extracted array |
-| largest deviation of a sub-DAC full-scale current from the mean of the four, transistors | at most 1 % | 3.686e-08 | 4.52e-05 | 3.516e-08 | met | schematic, extracted array |
-| the same in the mismatch run at typical | at most 1 % | 0.09192 / 0.2277 / 0.461 (20 samples) |  |  | met | schematic, extracted array |
-| largest deviation of an adjacent quadrature phase spacing from 250 ps at the sub-DAC clock inputs, schematic | at most 5 ps | 0.192 | 0.3215 | 0.4004 | met | schematic |
+| model SNDR minus transistor SNDR on the same tone, model parameters from block runs at the same corner | -1.5 to 1.5 dB | -0.2125 | 0.2192 | -0.1353 | met | model against schematic, extracted array |
+| worst INL of the four sub-DACs, endpoint fit, transistors, mismatch at typical, untrimmed | at most 0.25 LSB | 0.01852 / 0.02729 / 0.0553 (20 samples) |  |  | met | schematic, extracted array |
+| worst DNL of the four sub-DACs, transistors, mismatch at typical, untrimmed | at most 0.25 LSB | 0.01515 / 0.01888 / 0.02785 (20 samples) |  |  | met | schematic, extracted array |
+| largest deviation of a sub-DAC full-scale current from the mean of the four, transistors | at most 1 % | 2.109e-08 | 0.0003578 | 3.03e-08 | met | schematic, extracted array |
+| the same in the mismatch run at typical | at most 1 % | 0.09139 / 0.228 / 0.4618 (20 samples) |  |  | met | schematic, extracted array |
+| largest deviation of an adjacent quadrature phase spacing from 250 ps at the sub-DAC clock inputs, schematic | at most 5 ps | 0.1917 | 0.3215 | 0.4003 | met | schematic |
 | the same in the mismatch run at typical | at most 5 ps | 0.6666 / 2.398 / 4.777 (20 samples) |  |  | met | schematic |
-| time from power-down release until the output stays within half an LSB of its final value, after 200 ns of power-down from active operation with the clock running, transistors | at most 30 ns | 9.732 | 14.84 | 9.202 | met | schematic, extracted array |
-| stretch: wake-up time | at most 10 ns | 9.732 | 14.84 | 9.202 | unmet (stretch) | schematic, extracted array |
-| supply current in power-down, bench reference excluded, transistors | at most 20 uA |  |  | 16.21 | met | schematic, extracted array |
-| supply power converting the full-scale tone, every block and the logic on transistors, bench reference excluded | at most 70 mW | 44.73 |  |  | met | schematic, extracted array |
+| time from power-down release until the output stays within half an LSB of its final value, after 200 ns of power-down from active operation with the clock running, transistors | at most 30 ns | 9.232 | 14.34 | 8.952 | met | schematic, extracted array |
+| stretch: wake-up time | at most 10 ns | 9.232 | 14.34 | 8.952 | unmet (stretch) | schematic, extracted array |
+| supply current in power-down, bench reference excluded, transistors | at most 20 uA |  |  | 16.22 | met | schematic, extracted array |
+| supply power converting the full-scale tone, every block and the logic on transistors, bench reference excluded | at most 70 mW | 44.75 |  |  | met | schematic, extracted array |
 | failed checks of the logic's self-checking bench | at most 0 | 0 |  |  | met | RTL in Icarus |
 | unknown outputs after reset | at most 0 | 0 |  |  | met | RTL in Icarus |
 | routing violations of the logic after the stock flow | at most 0 | 0 |  |  | met | routed logic |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 0.0608 |  |  | met | routed logic |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.0497 |  |  | met | routed logic |
-| switch gate low level above the common source of a cell carrying its current, driver transparent | at most 400 mV | 355.1 |  |  | met | schematic, extracted array |
-| the same at slow | at most 465 mV |  | 465.6 |  | unmet | schematic, extracted array |
-| the same at fast | at most 310 mV |  |  | 246.4 | met | schematic, extracted array |
-| lowest gp/gn crossing on a clock edge as a fraction of the gate swing above the low level | at least 0.5 | 0.5808 | 0.5664 | 0.5725 | met | schematic, extracted array |
+| switch gate low level above the common source of a cell carrying its current, driver transparent | at most 400 mV | 342.8 |  |  | met | schematic, extracted array |
+| the same at slow | at most 465 mV |  | 457.4 |  | met | schematic, extracted array |
+| the same at fast | at most 310 mV |  |  | 233.3 | met | schematic, extracted array |
+| lowest gp/gn crossing on a clock edge as a fraction of the gate swing above the low level | at least 0.5 | 0.5822 | 0.5659 | 0.5741 | met | schematic, extracted array |
 | transparent and power-down states whose gate levels disagree with the driver's truth table | at most 0 | 0 | 0 | 0 | met | schematic, extracted array |
-| the DAC's full scale from the static sub-DAC steps (32 sample steps), within 10 % of the specified 400 mV | 360 to 440 mV | 416.7 | 429.1 | 397.4 | met | schematic, extracted array |
-| the main function at ss, 1.08 V and 85 C | at most 0 |  | 4 |  | unmet | schematic, extracted array |
+| the DAC's full scale from the static sub-DAC steps (32 sample steps), within 10 % of the specified 400 mV | 360 to 440 mV | 417.3 | 430.1 | 397.8 | met | schematic, extracted array |
+| the main function at ss, 1.08 V and 85 C | at most 0 |  | 3 |  | unmet | schematic, extracted array |
 | time from power-down release after an unlimited sleep to the first phase edge from which the four phases run in turn, a slot apart | at most 1 ns | 1.115 | 1.487 | 0.8141 | unmet | schematic, extracted array |
-| time from power-down release until the output stays within half an LSB of its final value, from the power-down operating point (an unlimited sleep) | at most 30 ns | 9.232 | 9.843 | 9.202 | met | schematic, extracted array |
-| shortest high or low pulse of clk_out across power-down entry and release, at least 80 % of the 500 ps half period | at least 400 ps | 481.1 | 462.3 | 458.1 | met | schematic, extracted array |
-| greatest minus least of the four lanes' high times at the sub-DAC clock inputs, schematic | at most 5 ps | 0.4309 | 0.2263 | 0.2145 | met | schematic |
-| the same in the mismatch run at typical | at most 5 ps | 1.045 / 5.676 / 14.54 (20 samples) |  |  | unmet | schematic |
-| largest excursion of the output from the balanced zero in the 5 ns after release from 200 ns of power-down, before any data can arrive (half an LSB) | at most 12.5 mV | 4.753 | 4.432 | 4.538 | met | schematic, extracted array |
+| time from power-down release until the output stays within half an LSB of its final value, from the power-down operating point (an unlimited sleep) | at most 30 ns | 8.732 | 9.344 | 9.202 | met | schematic, extracted array |
+| shortest high or low pulse of clk_out across power-down entry and release, at least 80 % of the 500 ps half period | at least 400 ps | 481.1 | 464.3 | 458.1 | met | schematic, extracted array |
+| greatest minus least of the four lanes' high times at the sub-DAC clock inputs, schematic | at most 5 ps | 0.4313 | 0.2263 | 0.2145 | met | schematic |
+| the same in the mismatch run at typical | at most 5 ps | 1.046 / 5.676 / 14.54 (20 samples) |  |  | unmet | schematic |
+| largest excursion of the output from the balanced zero in the 5 ns after release from 200 ns of power-down, before any data can arrive (half an LSB) | at most 12.5 mV | 4.741 | 4.432 | 4.544 | met | schematic, extracted array |
 | delay from pd rising to the delayed power-down, longer than a ck0 high phase and the clock gate's closing, short of a stopped clock's wasted power | 1 to 3 ns | 1.68 | 2.187 | 1.421 | met | schematic, extracted array |
 | longest pd pulse that leaves the delayed power-down low; every shorter pulse must do so too | at least 1 ns | 1.55 | 2 | 1.35 | met | schematic, extracted array |
-| mean supply current (vdda, vddd and the load's return) 5 to 15 ns after pd, the input clock stopped with ck0 high; logic leakage not included | at most 20 uA |  |  | 18.99 | met | schematic, extracted array |
-| the same with ck0 low | at most 20 uA |  |  | 16.27 | met | schematic, extracted array |
-| time from pd's release, the clock restarted 0.75 ns before it, until the output stays within half an LSB of the run's final level, after a power-down with the clock stopped and ck0 high | at most 30 ns | 8.233 | 10.84 | 8.705 | met | schematic, extracted array |
-| the same with ck0 low | at most 30 ns | 8.233 | 10.84 | 8.456 | met | schematic, extracted array |
-| shortest high or low pulse of clk_out in a run with a 1 ns pd pulse while the clock runs and a power-down with the clock stopped | at least 400 ps | 481.1 | 461.8 | 458.2 | met | schematic, extracted array |
-| shortest high or low pulse of clk_out in a run whose clock stops with ck0 high before a power-down | at least 400 ps | 481.1 | 463 | 458.2 | met | schematic, extracted array |
-| largest deviation of a sub-DAC full scale from the mean of the four in the model, its cell currents from the extracted array at the corner | at most 1 % | 0.01554 | 0.02931 | 0.005182 | met | model |
-| the model's DAC full scale from its sub-DAC steps, within 10 % of the specified 400 mV | 360 to 440 mV | 410.6 | 414.9 | 391.4 | met | model |
+| mean supply current (vdda, vddd and the load's return) 5 to 15 ns after pd, the input clock stopped with ck0 high; logic leakage not included | at most 20 uA |  |  | 19.03 | met | schematic, extracted array |
+| the same with ck0 low | at most 20 uA |  |  | 16.3 | met | schematic, extracted array |
+| time from pd's release, the clock restarted 0.75 ns before it, until the output stays within half an LSB of the run's final level, after a power-down with the clock stopped and ck0 high | at most 30 ns | 8.233 | 10.84 | 8.456 | met | schematic, extracted array |
+| the same with ck0 low | at most 30 ns | 8.233 | 10.34 | 8.205 | met | schematic, extracted array |
+| shortest high or low pulse of clk_out in a run with a 1 ns pd pulse while the clock runs and a power-down with the clock stopped | at least 400 ps | 481.1 | 462.3 | 458.2 | met | schematic, extracted array |
+| shortest high or low pulse of clk_out in a run whose clock stops with ck0 high before a power-down | at least 400 ps | 481.1 | 464 | 458.2 | met | schematic, extracted array |
+| largest deviation of a sub-DAC full scale from the mean of the four in the model, its cell currents from the extracted array at the corner | at most 1 % | 0.0144 | 0.02467 | 0.00523 | met | model |
+| the model's DAC full scale from its sub-DAC steps, within 10 % of the specified 400 mV | 360 to 440 mV | 411.4 | 416.1 | 392 | met | model |
 <!-- table end -->
 
 ## Main curves
@@ -132,20 +132,20 @@ The curves are drawn by doc/plots.py (`make datasheet`) from the output of the s
 
 ## Long spectra and burst traffic on the model
 
-These records are too long for transistor simulation and run on the model alone, with the parameters that the tone bench's block runs gave at typical in the whole CI run of commit 404e117 (`make model-spectrum` and `make model-burst` on that run's model_parameters.json). The figures come from the model.
+These records are too long for transistor simulation and run on the model alone, with the parameters that the tone bench's block runs gave at typical in the whole CI run of commit edd719a (`make model-spectrum` and `make model-burst` on that run's model_parameters.json). The figures come from the model.
 
 A 4096-sample record (1.024 us) with one full-scale tone at a time, measured over 0 to 1 GHz. The ideal column is the same codes through an ideal overlapped hold, so the difference is what the modelled circuit costs.
 
 | Tone (MHz) | SNDR (dB) | SFDR (dB) | Ideal SNDR (dB) | Code errors |
 |---|---|---|---|---|
-| 59.6 | 33.08 | 43.95 | 32.98 | 0 |
-| 184.6 | 28.68 | 37.28 | 28.60 | 0 |
-| 309.6 | 29.53 | 36.42 | 29.47 | 0 |
+| 59.6 | 33.07 | 43.95 | 32.98 | 0 |
+| 184.6 | 28.67 | 37.28 | 28.60 | 0 |
+| 309.6 | 29.53 | 36.43 | 29.47 | 0 |
 | 434.6 | 28.97 | 35.59 | 28.94 | 0 |
-| 559.6 | 28.59 | 36.14 | 28.63 | 0 |
-| 684.6 | 27.69 | 33.81 | 27.82 | 0 |
-| 809.6 | 27.86 | 34.77 | 28.04 | 0 |
-| 934.6 | 25.35 | 31.91 | 25.63 | 0 |
+| 559.6 | 28.60 | 36.16 | 28.63 | 0 |
+| 684.6 | 27.71 | 33.83 | 27.82 | 0 |
+| 809.6 | 27.87 | 34.78 | 28.04 | 0 |
+| 934.6 | 25.36 | 31.93 | 25.63 | 0 |
 
 Burst traffic: four bursts of 256 random samples with 50 ns of power-down between them. The wake is the time from the release of pd to the last slot more than half an LSB from the burst's settled line, and is never earlier than the slot of the burst's first sample.
 
@@ -156,7 +156,7 @@ Burst traffic: four bursts of 256 random samples with 50 ns of power-down betwee
 | 2 | 252.014 | 9.282 | 9.282 | 0 |
 | 3 | 377.866 | 9.278 | 9.278 | 0 |
 
-In the model the wake is the clock start, the clk_out gate's two cycles and the pipeline's refill: the bias recovers within a nanosecond of release (its block run's time constant is 0.37 ns at typical), so the first sample already lands within half an LSB. The transistor wake after 200 ns of power-down is 9.73 ns at typical and 14.84 ns at slow in the same CI run (see the table); the model leaves out the slower tail of the bias recovery that the block run's single exponential does not follow.
+In the model the wake is the clock start, the clk_out gate's two cycles and the pipeline's refill: the bias recovers within a nanosecond of release (its block run's time constant is 0.37 ns at typical), so the first sample already lands within half an LSB. The transistor wake after 200 ns of power-down is 9.23 ns at typical and 14.34 ns at slow in the same CI run (see the table); the model leaves out the slower tail of the bias recovery that the block run's single exponential does not follow.
 
 
 ## Departures from the 65 nm optical-link prototype

@@ -102,9 +102,9 @@ The bench pushes 100 uA into iref. While active, iref enters an input diode and 
 
 Each output side sees its rsil termination in parallel with the 50 ohm load, and rsil moves with its sheet corner (6.02 to 7.98 ohm/sq) and by 3100 ppm/K, so a cell current fixed by the bench reference leaves the full scale 12 % low to 15 % high across the crossed corners. The NMOS scale pair that sets the stiffening branch is therefore degenerated: 1.4 kohm of rppd under its input device (0.14 V at 100 uA, far above the pair's Vgs mismatch) against 400 ohm of rsil and 216 ohm of rppd under the branch's scale device. The branch current, and with it the cell current, falls as rsil rises. All-rsil degeneration overcorrects, because the load side moves half as much as rsil; the rppd shares the corner's sheet shift, which takes back part of the tracking. The static bench gives a DAC full scale of 417, 429 and 397 mV at typical, slow and fast (the CI run of commit d7480a1) and 366 to 427 mV at the five crossed corners (`signoff sim` of the static bench on the scratch crossed-corner configuration with the schematic of commit cf1bcbf; blocks as schematics, the array extracted; doc/failures.md), against the project's row of 400 mV within 10 %. What remains is the cell current's own dependence on supply, ff at 1.08 V against 1.32 V, which no resistor ratio removes.
 
-vlow comes from a replica of the cell (source and on switch) whose common source drives an 80u/0.13u PMOS follower, decoupled by 11.25 pF of cap_cmim. It sits one threshold above the cells' common source (0.84 V at typical) and sinks the falling gates' charge, rising about 20 mV for 100 uA. vtail is vbias through about 1 kohm of rppd (see Tail bias through power-down).
+vlow comes from a replica of the cell (source and on switch) whose common source drives an 80u/0.13u PMOS follower, decoupled by 11.25 pF of cap_cmim. It sits one threshold above the cells' common source (0.84 V at typical with the first build's 0.6 um replica switch; the present 0.55 um switch puts the driver's low level 8.2 mV lower at slow, by the driver bench) and sinks the falling gates' charge, rising about 20 mV for 100 uA. vtail is vbias through about 250 ohm of rppd (see Tail bias through power-down).
 
-In power-down a PMOS routes iref into the array's reference diode alone, which holds vbias within 7 mV of its active value. vtail follows vbias and stays biased, but the divider's input buffer and latches draw nothing: their headers open and NMOS pull-downs hold the clock pairs' gates low. Each latch load has its own PMOS header: the one above the output that an NMOS pulls low opens in power-down, and the other stays on and holds its output at vddd, so each latch rests with one output low and one high and no path from vddd to vss. The release then starts each latch from a full imbalance rather than from its balanced point. The clock buffers hold ck and tap high, so the driver latches are transparent and show the logic's balanced zero. In each driver, series devices cut the output stages from vddd and vlow and separate NMOS clamp gp and gn to vss, so no cell conducts and vlow keeps its charge. A keeper of about 1.7 uA (a 1 uA replica and a sub-microamp pull-up) holds vlow within about 12 mV of its active value through an unlimited sleep. The conversion control is held in reset.
+In power-down a PMOS routes iref into the array's reference diode alone, which holds vbias within 7 mV of its active value. vtail follows vbias and stays biased, but the divider's input buffer and latches draw nothing: their headers open and NMOS pull-downs hold the clock pairs' gates low. Each latch load has its own PMOS header: the one above the output that an NMOS pulls low opens in power-down, and the other stays on and holds its output at vddd, so each latch rests with one output low and one high and no path from vddd to vss. The release then starts each latch from a full imbalance rather than from its balanced point. The clock buffers hold ck and tap high, so the driver latches are transparent and show the logic's balanced zero. In each driver, series devices cut the output stages from vddd and vlow and separate NMOS clamp gp and gn to vss, so no cell conducts and vlow keeps its charge. A keeper of about 1.7 uA (a 1 uA replica and a sub-microamp pull-up) held vlow within about 12 mV of its active value through an unlimited sleep with the 0.6 um replica switch; the narrower switch moves the active value, not the keeper's, by about 8 mV. The conversion control is held in reset.
 
 The analog blocks take their power-down from the logic's clock_run output as well as from pd, so that they stop only after the clk_out gate has closed (see below). The gate closes only while ck0 is low, though, and a link often stops its clock before it sleeps. If the input clock stops with ck0 high, clock_run stays high. The analog power-down therefore also follows pd once pd has been high for a delay D. D is longer than a ck0 high phase and the gate's closing, so a running clock still closes the gate first and no clk_out pulse is cut. Since clock_run is high whenever pd is low, the run signal is analog_run = not pd, or clock_run and not the delayed pd, made at the top level from an sg13g2_nand2_1 on clock_run and the inverted delay and an sg13g2_nand2_2 on pd. The release then passes one NAND and an sg13g2_inv_8, which drives the clock path's headers (about 1 pF), and a second sg13g2_inv_8 drives pd_n into the drivers (about 3 pF). The first form, not clock_run or pd and the delayed pd, released through the co-simulated logic and three gates, 343 ps after pd at slow (doc/failures.md).
 
@@ -254,22 +254,22 @@ A whole CI run is about its CPU total over the cores, since signoff runs every b
 
 The build, the unit tests and the array's DRC, LVS and extraction come on top; the README gives the CPU of the whole CI run.
 
-The whole CI run of commit 404e117 took 527 CPU-minutes (user and system time of `.ci/run` under /usr/bin/time) and 77 minutes of wall time on 8 cores, of which the DAC's spec check took 69 minutes. The table above, from single runs, undercounts: in the CI run eight runs shared the cores, and each ran about a fifth slower than alone (the wake at fast took 41.9 minutes against 35.3). The minutes each bench's runs took in the CI run, from the first to the last file written in each run folder, are below; they add up to 548, close to the measured CPU, since each run is one single-threaded ngspice.
+The whole CI run of commit edd719a took 455 CPU-minutes (user and system time of `.ci/run` under /usr/bin/time) and 65 minutes of wall time on 8 cores, of which the DAC's spec check took 57 minutes; the run of commit 404e117, with the same benches, took 527 CPU-minutes and 77 minutes on the same machine, so whole runs scatter by about 15 %. The table above, from single runs, undercounts: in a CI run eight runs share the cores, and each runs slower than alone (the wake at fast took 35.8 minutes in the run of edd719a and 41.9 in that of 404e117, against 35.3 alone). The minutes each bench's runs took in the CI run of edd719a, from the first to the last file written in each run folder, are below; they add up to 464, close to the measured CPU, since each run is one single-threaded ngspice. A planted fault's row gives the wall time of its three corners together.
 
 | Bench | Runs | Minutes in the CI run | Longest run |
 |---|---|---|---|
-| wake | 3 | 122.1 | 41.9 |
-| tone | 4 | 101.8 | 26.9 |
-| phases | 23, and the clock-buffer fault | 59.9, and 5.1 | 2.8 |
-| static | 23, and the cell-sizing fault | 54.0, and 3.5 | 3.1 |
-| stopped_clock_low | 3 | 48.6 | 16.8 |
-| sleep_wake | 3 | 43.6 | 15.1 |
-| stopped_clock_high | 3 | 43.2 | 15.2 |
-| flow | 1 | 28.8 | 28.8 |
-| power | 1 | 14.9 | 14.9 |
-| driver | 3 | 10.2 | 3.6 |
-| model | 3, and the cell-sizing fault | 6.5, and 4.5 | 2.2 |
-| pd_delay | 3 | 1.4 | 0.5 |
+| wake | 3 | 104.1 | 35.8 |
+| tone | 4 | 87.7 | 23.9 |
+| phases | 23, and the clock-buffer fault | 50.2, and 4.9 | 2.5 |
+| static | 23, and the cell-sizing fault | 45.5, and 3.9 | 2.6 |
+| stopped_clock_low | 3 | 38.6 | 14.1 |
+| sleep_wake | 3 | 36.4 | 13.1 |
+| stopped_clock_high | 3 | 33.3 | 11.7 |
+| flow | 1 | 24.5 | 24.5 |
+| power | 1 | 14.0 | 14.0 |
+| driver | 3 | 9.6 | 3.4 |
+| model | 3, and the cell-sizing fault | 5.4, and 4.4 | 2.0 |
+| pd_delay | 3 | 1.0 | 0.3 |
 
 The power bench's run now ends at 14 ns and took 15.0 CPU-minutes alone at typical. The sum is over the budget of 300 CPU-minutes. The largest parts are the wake (103), the tone (72), the stopped-clock benches (63) and the phases with their samples and fault (54).
 
