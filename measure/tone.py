@@ -17,8 +17,8 @@ LATENCY_CYCLES = 6
 SETTLE = 18e-9
 # Output delays from the phase edge at the clock buffer: 180 ps at fast, 245 ps at typical, 440 ps at slow.
 # The search reaches a whole slot past the slowest. The tone's codes decide the slot: one slot either way
-# leaves 98% of their variance in the fit, two slots 9% with the sign reversed. power.py sizes its record
-# from the last delay and its first slot. The search also starts a slot before the edge, because the
+# leaves 98% of their variance in the fit, two slots 9% with the sign reversed. power.py lets
+# record_slots size its record from its first slot and the last delay. The search also starts a slot before the edge, because the
 # launch clock clk_out leaves the logic's gate netlist about 0.26 ns after ck0 but leaves the
 # co-simulated logic at once.
 DELAYS = np.arange(-250e-12, 746e-12, 5e-12)
@@ -36,17 +36,15 @@ def first_slot(time, clock, vdd, latency_cycles):
     return edges[0] + latency_cycles * CYCLE
 
 
-def skipped_slots(slot0, settle, least_skip=1):
-    """Slots from sample 0's to the first counted one, the first at or after settle."""
-    # The first slot also holds the balanced zero that came before sample 0, so it never counts.
-    return max(least_skip, math.ceil((settle - slot0) / SAMPLE_PERIOD - 1e-9))
-
-
-def record_slots(time, value, clock, vdd, latency_cycles, settle, count, least_skip=1):
-    """Mid-slot levels, expected steps and start time of count slots from the first slot after settle."""
+def record_slots(time, value, clock, vdd, latency_cycles, settle, count=None, least_skip=1):
+    """Mid-slot levels, expected steps and start time of count slots from the first slot after settle;
+    without a count, of every whole slot that the run holds up to the last delay searched."""
     slot0 = first_slot(time, clock, vdd, latency_cycles)
-    skip = skipped_slots(slot0, settle, least_skip)
+    # The first slot also holds the balanced zero that came before sample 0, so it never counts.
+    skip = max(least_skip, math.ceil((settle - slot0) / SAMPLE_PERIOD - 1e-9))
     start = slot0 + skip * SAMPLE_PERIOD
+    if count is None:
+        count = int((time[-1] - start - DELAYS[-1]) // SAMPLE_PERIOD)
     if count <= 0 or count > SAMPLES:
         raise MeasurementError(f"{count} slots do not fit one record")
     steps = np.roll(overlapped(tone_codes()), -skip)[:count]

@@ -208,14 +208,18 @@ def test_tone_figures_need_a_whole_record_and_a_clock():
         tone_figures(time, value, np.zeros_like(time), 1.2, 1)
 
 
-def test_power_needs_a_clean_record_and_averages_the_supply():
-    from measure.power import power_figures
+def power_case():
+    """The tone codes from a clock whose first edge is at 0.3 ns, and a supply that drops at 5 ns."""
     first_edge = 0.3e-9
     held_time, held_value = held_output(CODES, first_edge + 4e-9, 0.0, repeats=1)
     time = np.arange(0, 9e-9, 5e-12)
     value = np.interp(time, held_time, held_value, left=0.0)
-    clock = phase_zero(time, first_edge)
-    power = np.where(time > 5e-9, 0.05, 0.2)
+    return time, value, phase_zero(time, first_edge), np.where(time > 5e-9, 0.05, 0.2)
+
+
+def test_power_needs_a_clean_record_and_averages_the_supply():
+    from measure.power import power_figures
+    time, value, clock, power = power_case()
     errors, mean = power_figures(time, value, clock, power, 1.2, 4, 5.5e-9)
     assert errors == 0 and mean == pytest.approx(0.05)
     errors, _ = power_figures(time, -value, clock, power, 1.2, 4, 5.5e-9)
@@ -226,12 +230,7 @@ def test_power_needs_a_clean_record_and_averages_the_supply():
 
 def test_power_counts_its_slots_from_a_clock_that_starts_after_settle():
     from measure.power import power_figures
-    first_edge = 0.3e-9
-    held_time, held_value = held_output(CODES, first_edge + 4e-9, 0.0, repeats=1)
-    time = np.arange(0, 9e-9, 5e-12)
-    value = np.interp(time, held_time, held_value, left=0.0)
-    clock = phase_zero(time, first_edge)
-    power = np.where(time > 5e-9, 0.05, 0.2)
+    time, value, clock, power = power_case()
     # The sampled clock crosses mid-level at 0.2975 ns, so sample 0's slot starts at 4.2975 ns and the
     # first counted one at 4.5475 ns; 14 whole slots follow, 0.4525 ns of them at the higher power.
     errors, mean = power_figures(time, value, clock, power, 1.2, 4, 3.5e-9)
