@@ -254,7 +254,7 @@ A whole CI run is about its CPU total over the cores, since signoff runs every b
 
 The build, the unit tests and the array's DRC, LVS and extraction come on top; the README gives the CPU of the whole CI run.
 
-The whole CI run of commit edd719a took 455 CPU-minutes (user and system time of `.ci/run` under /usr/bin/time) and 65 minutes of wall time on 8 cores, of which the DAC's spec check took 57 minutes; the run of commit 404e117, with the same benches, took 527 CPU-minutes and 77 minutes on the same machine, so whole runs scatter by about 15 %. The table above, from single runs, undercounts: in a CI run eight runs share the cores, and each runs slower than alone (the wake at fast took 35.8 minutes in the run of edd719a and 41.9 in that of 404e117, against 35.3 alone). The minutes each bench's runs took in the CI run of edd719a, from the first to the last file written in each run folder, are below; they add up to 464, close to the measured CPU, since each run is one single-threaded ngspice. A planted fault's row gives the wall time of its three corners together.
+The whole CI run of commit edd719a took 455 CPU-minutes (user and system time of `.ci/run` under /usr/bin/time) and 65 minutes of wall time on 8 cores, of which the DAC's spec check took 57 minutes; the run of commit 404e117, with the same benches, took 527 CPU-minutes and 77 minutes on the same machine, so whole runs scatter by about 15 %. The table above, from single runs, undercounts: in a CI run eight runs share the cores, and each runs slower than alone (the wake at fast took 35.8 minutes in the run of edd719a and 41.9 in that of 404e117, against 35.3 alone). The minutes each bench's runs took in the CI run of edd719a, from the first to the last file written in each run folder, are below; they add up to 443, close to the measured CPU, since each run is one single-threaded ngspice. The flow's row is its wall time: it runs on several threads, and its folder holds copied files with old times, which a first count took for its start. A planted fault's row gives the wall time of its three corners together.
 
 | Bench | Runs | Minutes in the CI run | Longest run |
 |---|---|---|---|
@@ -265,7 +265,7 @@ The whole CI run of commit edd719a took 455 CPU-minutes (user and system time of
 | stopped_clock_low | 3 | 38.6 | 14.1 |
 | sleep_wake | 3 | 36.4 | 13.1 |
 | stopped_clock_high | 3 | 33.3 | 11.7 |
-| flow | 1 | 24.5 | 24.5 |
+| flow | 1 | 3.8 (wall) | 3.8 |
 | power | 1 | 14.0 | 14.0 |
 | driver | 3 | 9.6 | 3.4 |
 | model | 3, and the cell-sizing fault | 5.4, and 4.4 | 2.0 |

@@ -153,3 +153,7 @@ The first stopped_clock_high run at fast on the DC-coupled divider gave a shorte
 The CI run of commit faca4ac gave 4 code errors in the tone at ss, 1.08 V and 85 C (project row function_hot), where the first build had none; `signoff sim` of the tone there reproduced them (26.77 dB, full scale 346 mV, worst residual 0.315 LSB, spread over the record, not at its start). The phases there are regular (high times 493.5 ps, spread 0.2 ps), so the clock path is not the cause. A run of the same deck to 27 ns with lane 0's switch gates saved shows the gates swinging only 270 mV (vlow 818 mV, high 1080 mV) and taking about 300 ps to move 200 mV apart, so the output settles through the whole 250 ps slot with a time constant near 80 ps and never flattens; 20 ps either side of the best delay gives 61 and 65 code errors. Two driver changes were run on the same deck outside CI: the shared cut-off devices at twice their width (12 um up, 8 um down), which loads no switching node, gave 1 code error and 355.6 mV; with the output stage 1.25 times wider as well (3 um up, 2 um down) 2 code errors and 361.7 mV. Neither was kept; the row stays open in `signoff/pending`. The dynamic full-scale loss at slow has the same cause.
 
 Two more changes were run on the same deck at ss and 85 C. A narrower replica switch in the bias mirror (0.55 um for 0.6 um), which lowers vlow by about 8 mV and widens the gates' swing by as much, gave 3 code errors and 352.9 mV; with the doubled cut-off devices as well, 2 code errors and 363.6 mV (worst residual 0.278 LSB). The narrower replica is kept, since it also brings the driver's low level at slow from 465.57 to 457.36 mV above the common source, under the project's 465 mV (driver bench at slow, same deck with the changed netlist). The doubled cut-off devices are not, because in power-down they leak between vddd and the clamped gates, and at fast the stopped-clock current has only 1 uA of margin. None of the four changes makes the eye wider than about 20 ps, so the settling itself needs a faster or wider gate swing, which stays open.
+
+## Power record past the end of its run
+
+The CI run of commit faca4ac gave no active power: on the second clock path clk_out first rises at 4.20 ns at typical, 0.8 ns later than on the first, and the power measurement sized its record from its settle time rather than from the first slot it took, so the record's last slots fell after the 13 ns run. The record is now sized from the first slot taken, and the run ends at 14 ns (44.75 mW at typical in the CI run of commit edd719a).
