@@ -24,6 +24,11 @@ SOURCES = {
 }
 TRANSISTORS = "schematic, extracted array"
 
+# where a figure comes from, where that differs from its bench's other figures
+FIGURE_SOURCES = {
+    "clock_out_pulse_ps": "logic co-simulated in Icarus (ideal output edges), clk_out unloaded",
+}
+
 
 def rows(config=CONFIG):
     """The configuration's rows with those of the files it includes, in the order written."""
@@ -99,7 +104,7 @@ def table(folder, run):
         if figure.startswith("model"):
             source = "model against " + TRANSISTORS
         else:
-            source = SOURCES.get(bench, TRANSISTORS)
+            source = FIGURE_SOURCES.get(figure, SOURCES.get(bench, TRANSISTORS))
         status = met(row, found) + (" (stretch)" if row.get("stretch") else "")
         about = row.get("about", row["name"]).replace("|", "\\|")
         lines.append("| " + " | ".join([about, limit_text(row), *corner_cells(row, found), status, source]) + " |")

@@ -244,3 +244,8 @@ run; "the CI run" is the whole run named in the README (commit edd719a).
      - serious
      - In power-down the clock buffers hold every ck high, so every driver latch is transparent and shows the logic's balanced zero; the divider starts from its forced state in phase order.
      - wake at every corner (the CI run): wake_glitch 4.74, 4.43 and 4.54 mV at tt, slow and fast, against 12.5 mV.
+   * - 35
+     - The datasheet left the input clock's swing, edges and duty cycle open and gave co-simulated clk_out pulses as transistor figures.
+     - minor
+     - The pin table names the benches' clock; the pulse rows name their source.
+     - documents only.

@@ -75,3 +75,12 @@ def test_sheet_without_markers_fails(tmp_path):
     sheet.write_text("no markers\n")
     with pytest.raises(SystemExit):
         datasheet_table.main([str(folder), "run X", str(sheet)])
+
+
+def test_clock_out_pulse_names_the_co_simulated_logic(tmp_path):
+    folder = write_values(tmp_path, ["clock_out_pulse,tt,481.1,ps,configured", "wake_glitch,tt,4.741,mV,configured"])
+    text = datasheet_table.table(folder, "run X")
+    pulse = next(line for line in text.splitlines() if line.startswith("| shortest high or low pulse of clk_out across"))
+    glitch = next(line for line in text.splitlines() if line.startswith("| largest excursion of the output"))
+    assert pulse.endswith("| met | logic co-simulated in Icarus (ideal output edges), clk_out unloaded |")
+    assert glitch.endswith("| met | schematic, extracted array |")

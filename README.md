@@ -14,7 +14,7 @@ The design is described in [doc/design.md](doc/design.md), the plan's review in 
 
 ## Results
 
-The figures below come from the whole `.ci/run` of commit edd719a on a clean clone of this machine (the "CI run"), which ended green: the array's configuration signs off (SIGNOFF PASS), and the DAC's ends SIGNOFF OPEN with three rows failing, each listed in `signoff/pending`. Later commits change documents only. Every figure is from transistor-level simulation, with the cell array as its drawn layout's capacitance extraction (the "extracted array") and every other block as its schematic, except where the source says model, RTL or routed logic. Limits are the specification's, or the project's own where marked.
+The figures below come from the whole `.ci/run` of commit edd719a on a clean clone of this machine (the "CI run"), which ended green: the array's configuration signs off (SIGNOFF PASS), and the DAC's ends SIGNOFF OPEN with three rows failing, each listed in `signoff/pending`. Later commits change documents only. Every figure is from transistor-level simulation, with the cell array as its drawn layout's capacitance extraction (the "extracted array") and every other block as its schematic, except where the source says model, RTL, co-simulated logic or routed logic. Limits are the specification's, or the project's own where marked.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -38,8 +38,8 @@ The figures below come from the whole `.ci/run` of commit edd719a on a clean clo
 | First regular phase edge after that release | project: at most 1 ns | **1.11 ns** | **1.49 ns** | 0.81 ns | extracted array; in signoff/pending |
 | vtail within 5 mV of its final value after that release | (printed) | 9.24 ns | 4.74 ns | 11.99 ns | extracted array |
 | Power-down delay D, longest pd pulse ignored | project: 1 to 3 ns, at least 1 ns | 1.68, 1.55 ns | 2.19, 2.00 ns | 1.42, 1.35 ns | schematic |
-| Input clock stopped with ck0 high: supply current 5 to 15 ns after pd, wake after the restart, shortest clk_out pulse | project: at most 20 uA at fast, 30 ns, at least 400 ps | 12.10 uA, 8.23 ns, 481 ps | 16.11 uA, 10.84 ns, 464 ps | 19.03 uA, 8.46 ns, 458 ps | extracted array |
-| The same with ck0 low | the same | 8.93 uA, 8.23 ns, 481 ps | 8.82 uA, 10.34 ns, 462 ps | 16.30 uA, 8.21 ns, 458 ps | extracted array |
+| Input clock stopped with ck0 high: supply current 5 to 15 ns after pd, wake after the restart, shortest clk_out pulse | project: at most 20 uA at fast, 30 ns, at least 400 ps | 12.10 uA, 8.23 ns, 481 ps | 16.11 uA, 10.84 ns, 464 ps | 19.03 uA, 8.46 ns, 458 ps | extracted array; clk_out pulse: logic co-simulated in Icarus (ideal output edges), clk_out unloaded |
+| The same with ck0 low | the same | 8.93 uA, 8.23 ns, 481 ps | 8.82 uA, 10.34 ns, 462 ps | 16.30 uA, 8.21 ns, 458 ps | the same |
 | Driver low level above the common source | project: 400, 465, 310 mV at most | 342.8 mV | 457.4 mV | 233.3 mV | extracted array |
 | Driver crossing as a fraction of the swing | project: at least 0.5 | 0.58 | 0.57 | 0.57 | extracted array |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL in Icarus |

@@ -26,7 +26,7 @@ Avelane is a 4 GS/s, 4-bit, four-way interleaved return-to-zero current-steering
 
 | Pin | Direction | Description |
 |---|---|---|
-| clk_p, clk_n | input | 2 GHz differential clock, CML levels about vdd - 0.25 V common mode, 0.4 V differential swing |
+| clk_p, clk_n | input | 2 GHz differential clock driven through 50 ohm per side. Each side swings 0.4 V peak-to-peak about vddd - 0.25 V (0.8 V peak-to-peak differential), with 30 ps linear ramps and a 50 % duty cycle. The phase rows hold for this input. With 0.2 V peak-to-peak on each side, the phase spacing under mismatch fails the specification's 5 ps limit. |
 | code[15:0] | input | four two's-complement 4-bit samples per clk_out cycle; code[3:0] is the first in time |
 | clk_out | output | 1 GHz launch clock for code, ck0 through a clock gate; low in power-down and reset |
 | pd | input | power-down, active high |
@@ -59,11 +59,11 @@ Avelane is a 4 GS/s, 4-bit, four-way interleaved return-to-zero current-steering
 
 The input clock may stop before pd rises, held at either differential level. Which level ck0 then stops at depends on the divider's state, not on the level at which the input stopped. If ck0 is low, the analog stops at once; if it is high, clk_out stays high and the analog stops D after pd, which ends that clk_out pulse. Either way no clk_out pulse is cut short, and the clock should be restarted before pd falls. While pd is low, a DC-coupled divider whose input is held at equal levels may run on its own, so clk_out may keep pulsing; hold the input at a differential level, or raise pd.
 
-Every clk_out pulse is a whole ck0 high phase, so the user's logic sees no runt pulse across power-down entry or release. In power-down the bias mirror keeps the array's reference diode on the bench reference, so vbias stays within a few millivolts of its active value, the divider's tail bias follows vbias, and the drivers hold vlow; this is what makes the wake fast. The clock buffers hold all four ck high, so every driver latch is transparent and the array shows the logic's balanced zero from release until the first data slot.
+Every clk_out pulse is a whole ck0 high phase, so the user's logic sees no runt pulse across power-down entry or release in the benches, which co-simulate the logic in Icarus. With the logic as kit cells and 20 fF on clk_out, the first clk_out pulses after a power-down or reset release were shorter than the regular ones. In power-down the bias mirror keeps the array's reference diode on the bench reference, so vbias stays within a few millivolts of its active value, the divider's tail bias follows vbias, and the drivers hold vlow; this is what makes the wake fast. The clock buffers hold all four ck high, so every driver latch is transparent and the array shows the logic's balanced zero from release until the first data slot.
 
 ## Electrical characteristics
 
-Supplies 1.08 to 1.32 V and 0 to 85 C: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with resistors and capacitors at wcs; fast is ff, 1.32 V, 85 C with them at bcs. The table below comes from the whole CI run of commit edd719a, on the second clock path (a DC-coupled divider). Its unmet project rows are open in the sign-off's pending list: the spread of the lanes' high times under mismatch, the clock start at typical and slow, and the main function at ss, 1.08 V and 85 C, where the tone finds 3 slots a little more than a quarter LSB off (the output there settles through the whole slot). The crossed corners of these ranges were run once outside CI; their figures are in the design notes (doc/design.md, 'Crossed corners'), and one of them, ss at 0 C with the passives at bcs, finds a tone full scale just outside the measurement's gain window.
+Supplies 1.08 to 1.32 V and 0 to 85 C: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with resistors and capacitors at wcs; fast is ff, 1.32 V, 85 C with them at bcs. The table below comes from the whole CI run of commit edd719a, on the second clock path (a DC-coupled divider). Its unmet project rows are open in the sign-off's pending list: the spread of the lanes' high times under mismatch, the clock start at typical and slow, and the main function at ss, 1.08 V and 85 C, where the tone finds 3 slots a little more than a quarter LSB off (the output there settles through the whole slot). The crossed corners of these ranges were run once outside CI; their figures are in the design notes (doc/design.md, 'Crossed corners'), and one of them, ss at 0 C with the passives at bcs, finds a tone full scale just outside the measurement's gain window. The table's phase rows (the quadrature spacing and the lanes' high times) hold for the input clock that the pin table gives.
 
 <!-- The table between these markers is written by doc/datasheet_table.py from a signoff run's values. -->
 <!-- table start -->
@@ -100,7 +100,7 @@ Figures from the whole CI run of commit edd719a. A mismatch row gives least / me
 | the main function at ss, 1.08 V and 85 C | at most 0 |  | 3 |  | unmet | schematic, extracted array |
 | time from power-down release after an unlimited sleep to the first phase edge from which the four phases run in turn, a slot apart | at most 1 ns | 1.115 | 1.487 | 0.8141 | unmet | schematic, extracted array |
 | time from power-down release until the output stays within half an LSB of its final value, from the power-down operating point (an unlimited sleep) | at most 30 ns | 8.732 | 9.344 | 9.202 | met | schematic, extracted array |
-| shortest high or low pulse of clk_out across power-down entry and release, at least 80 % of the 500 ps half period | at least 400 ps | 481.1 | 464.3 | 458.1 | met | schematic, extracted array |
+| shortest high or low pulse of clk_out across power-down entry and release, at least 80 % of the 500 ps half period | at least 400 ps | 481.1 | 464.3 | 458.1 | met | logic co-simulated in Icarus (ideal output edges), clk_out unloaded |
 | greatest minus least of the four lanes' high times at the sub-DAC clock inputs, schematic | at most 5 ps | 0.4313 | 0.2263 | 0.2145 | met | schematic |
 | the same in the mismatch run at typical | at most 5 ps | 1.046 / 5.676 / 14.54 (20 samples) |  |  | unmet | schematic |
 | largest excursion of the output from the balanced zero in the 5 ns after release from 200 ns of power-down, before any data can arrive (half an LSB) | at most 12.5 mV | 4.741 | 4.432 | 4.544 | met | schematic, extracted array |
@@ -110,8 +110,8 @@ Figures from the whole CI run of commit edd719a. A mismatch row gives least / me
 | the same with ck0 low | at most 20 uA |  |  | 16.3 | met | schematic, extracted array |
 | time from pd's release, the clock restarted 0.75 ns before it, until the output stays within half an LSB of the run's final level, after a power-down with the clock stopped and ck0 high | at most 30 ns | 8.233 | 10.84 | 8.456 | met | schematic, extracted array |
 | the same with ck0 low | at most 30 ns | 8.233 | 10.34 | 8.205 | met | schematic, extracted array |
-| shortest high or low pulse of clk_out in a run with a 1 ns pd pulse while the clock runs and a power-down with the clock stopped | at least 400 ps | 481.1 | 462.3 | 458.2 | met | schematic, extracted array |
-| shortest high or low pulse of clk_out in a run whose clock stops with ck0 high before a power-down | at least 400 ps | 481.1 | 464 | 458.2 | met | schematic, extracted array |
+| shortest high or low pulse of clk_out in a run with a 1 ns pd pulse while the clock runs and a power-down with the clock stopped | at least 400 ps | 481.1 | 462.3 | 458.2 | met | logic co-simulated in Icarus (ideal output edges), clk_out unloaded |
+| shortest high or low pulse of clk_out in a run whose clock stops with ck0 high before a power-down | at least 400 ps | 481.1 | 464 | 458.2 | met | logic co-simulated in Icarus (ideal output edges), clk_out unloaded |
 | largest deviation of a sub-DAC full scale from the mean of the four in the model, its cell currents from the extracted array at the corner | at most 1 % | 0.0144 | 0.02467 | 0.00523 | met | model |
 | the model's DAC full scale from its sub-DAC steps, within 10 % of the specified 400 mV | 360 to 440 mV | 411.4 | 416.1 | 392 | met | model |
 <!-- table end -->
