@@ -248,4 +248,4 @@ run; "the CI run" is the whole run named in the README (commit edd719a).
      - The datasheet left the input clock's swing, edges and duty cycle open and gave co-simulated clk_out pulses as transistor figures.
      - minor
      - The pin table names the benches' clock; the pulse rows name their source.
-     - documents only.
+     - tests/test_datasheet_table.py; no bench run.
