@@ -249,3 +249,8 @@ run; "the CI run" is the whole run named in the README (commit edd719a).
      - minor
      - The pin table names the benches' clock; the pulse rows name their source.
      - tests/test_datasheet_table.py; no bench run.
+   * - 36
+     - The TopMetal2 rail straps, 9 um wide, ran 4 um apart for 189 um, under TM2.bR's 5 um; sign-off's DRC, on the kit's deck, passed two wide lines facing each other.
+     - minor
+     - Straps 8 um wide and 5 um apart; the project's wide_spacing bench checks the wide-line spacing rules that the deck passes.
+     - wide_line_spacing in ``signoff/cell_array.toml``: no violation; the planted fault strap_spacing (the old straps) gives 7 and is caught.

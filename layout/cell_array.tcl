@@ -321,7 +321,8 @@ set pad_half [expr {$bus_inner - 0.3}]
 set upper_half [expr {$bus_inner - 1.2}]
 set upper_high 2.0
 set stack_low -0.2
-set strap_high 8.8
+# TopMetal2 lines wider than 5 um that run side by side for over 50 um keep 5 um apart
+set strap_high [expr {$row_pitch + $stack_low - 5.0}]
 set edge_strap 4.0
 proc stack {x y} {
     global pad_half upper_half upper_high stack_low

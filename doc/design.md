@@ -39,11 +39,11 @@ row 0    d   0:00  1:16  2:32  3:48  :  2:47  1:31  0:15  3:63   d
          d     d     d     d     d        d     d     d     d     d
 ```
 
-Each cell is its source with the switch pair above it, mirrored about the cell's axis, so outp runs on a Metal4 bus on the left of each column and outn on the mirror-image bus on the right. Each gate line is its own Metal2 track from the lowest row to the top edge, with a Metal3 stub across the whole half channel, so every gate route within a sub-DAC has the same length, and vss shields close each half channel. vbias is a Metal1 line per row joined by a Metal2 spine up the centre column, and vss is one net (a tap rail per row, the source network below and the shields), because two grounds that both tap the substrate would be shorted. The array measures 196.8 by 130.2 um. Its extraction gives 23.2 to 24.0 fF of wiring on each gate line, 279 fF on outp, 278 fF on outn and 585 fF on vbias (`signoff extract signoff/cell_array.toml` on commit 9a94d75, every capacitor on the net summed); these replace the estimated wire loads of the schematic.
+Each cell is its source with the switch pair above it, mirrored about the cell's axis, so outp runs on a Metal4 bus on the left of each column and outn on the mirror-image bus on the right. Each gate line is its own Metal2 track from the lowest row to the top edge, with a Metal3 stub across the whole half channel, so every gate route within a sub-DAC has the same length, and vss shields close each half channel. vbias is a Metal1 line per row joined by a Metal2 spine up the centre column, and vss is one net (a tap rail per row, the source network below and the shields), because two grounds that both tap the substrate would be shorted. The array measures 196.8 by 130.2 um. Its extraction gives 23.2 to 24.0 fF of wiring on each gate line, 278.5 fF on outp, 277.2 fF on outn and 584.3 fF on vbias (`signoff extract signoff/cell_array.toml` on the present drawing, every capacitor on the net summed; the drawing of commit 9a94d75, with TopMetal2 rail straps 1 um wider, gave 279.3, 278.1 and 584.5 fF); these replace the estimated wire loads of the schematic.
 
 ### Source network
 
-The cells return their 16 mA through the Metal1 tap rail under each row, 0.6 um wide, which costs 4.6 ohm per column pitch at 2 mA a rail. Above each cell rail, between the two Metal4 buses of every column, a via stack runs from a widened Metal1 pad (6.2 by 1.28 um, three rows of Via1) to a Metal5 pad (4.4 by 2.2 um). A TopMetal1 strap 5.2 um wide runs down each column over its eight stacks, a TopMetal2 strap 9 um wide runs over each cell rail across the whole array and meets every column strap through TopVia2, and TopMetal2 straps 4 um wide at the left and right edges carry the two vss pins. The Metal3 to Metal5 pads keep 1.2 um from the buses (see doc/failures.md). The Metal1 and Metal2 straps at the rails' ends and the Metal2 shields remain.
+The cells return their 16 mA through the Metal1 tap rail under each row, 0.6 um wide, which costs 4.6 ohm per column pitch at 2 mA a rail. Above each cell rail, between the two Metal4 buses of every column, a via stack runs from a widened Metal1 pad (6.2 by 1.28 um, three rows of Via1) to a Metal5 pad (4.4 by 2.2 um). A TopMetal1 strap 5.2 um wide runs down each column over its eight stacks, a TopMetal2 strap 8 um wide runs over each cell rail across the whole array and meets every column strap through TopVia2, and TopMetal2 straps 4 um wide at the left and right edges carry the two vss pins. The rail straps keep 5 um apart, the kit's space beside a TopMetal2 line wider than 5 um over a run of more than 50 um (TM2.bR). The Metal3 to Metal5 pads keep 1.2 um from the buses (see doc/failures.md). The Metal1 and Metal2 straps at the rails' ends and the Metal2 shields remain.
 
 The source network bench (measure/source_network.py, bench `source_network` of signoff/cell_array.toml) reads the drawn GDS with KLayout, traces the vss net from its pins, and finds each cell as the source device whose gate is off vss and whose drain is a net of its own. Each rectangle of the net becomes a line of resistors along its longer side, each via cut a resistor, each cell a 0.25 mA sink spread over its source contacts and the reference diode a 100 uA sink, and the pins ideal ground; ngspice solves the operating point. The sheet and via resistances are the kit's Magic extraction deck's high-resistance set (135 mohm/sq for Metal1, 103 for Metal2 to Metal5, 21 and 15 for the top metals, 20 ohm a cut for Via1 to Via4, 4 for TopVia1 and 2.2 for TopVia2); its default set is about a fifth lower, so the figure also covers the metals' rise with temperature. The bench checks that the extracted netlist holds as many cells as the GDS it read.
 
@@ -51,8 +51,13 @@ The source network bench (measure/source_network.py, bench `source_network` of s
 |---|---|---|---|
 | Metal1 rails, one Metal2 pin at the top of the left strap (commit 03e5767) | 33.5 mV | 57.5 to 91.0 mV | 83.6 mV |
 | Top-metal straps, pins along both edges (commit 9a94d75) | 0.079 mV | 0.83 to 0.91 mV | 0.89 mV |
+| The same with the TopMetal2 rail straps 8 um wide rather than 9 um (the present drawing) | 0.083 mV | 0.83 to 0.91 mV | 0.90 mV |
 
-Both rows come from `signoff sim signoff/cell_array.toml source_network --corner tt` with the bench of commit 833b699. The plan's own resistor model gave 24 to 74 mV for the old drawing. This network also holds the Via1 cuts through which all 16 mA reached the Metal2 pin: with them taken as shorts (a one-off run of the same script) the old drawing gives 22.9 to 58.8 mV and a spread of 35.9 mV, so the cuts lifted every source by about 33 mV and changed the spread little. At gm/Id of 9.6 /V, 0.079 mV is 0.08 % of a cell's current. The simulated benches keep vss ideal and the extraction holds capacitance only, so none of them sees this drop: `signoff sim signoff/avelane.toml static --corner tt` on the extraction of commit 9a94d75 gives the same figures as the CI run of commit d7480a1 on the old drawing: 416.66 mV of DAC full scale, and 0.044 LSB of INL, 0.023 LSB of DNL and 0.44 % of full-scale mismatch, worst of 20 mismatch samples.
+The first two rows come from `signoff sim signoff/cell_array.toml source_network --corner tt` with the bench of commit 833b699, the last from the CI run named in the README. The plan's own resistor model gave 24 to 74 mV for the old drawing. This network also holds the Via1 cuts through which all 16 mA reached the Metal2 pin: with them taken as shorts (a one-off run of the same script) the old drawing gives 22.9 to 58.8 mV and a spread of 35.9 mV, so the cuts lifted every source by about 33 mV and changed the spread little. At gm/Id of 9.6 /V, 0.083 mV is 0.08 % of a cell's current. The simulated benches keep vss ideal and the extraction holds capacitance only, so none of them sees this drop: `signoff sim signoff/avelane.toml static --corner tt` on the extraction of commit 9a94d75 gives the same figures as the CI run of commit d7480a1 on the old drawing: 416.66 mV of DAC full scale, and 0.044 LSB of INL, 0.023 LSB of DNL and 0.44 % of full-scale mismatch, worst of 20 mismatch samples.
+
+### Wide-line spacing
+
+Sign-off's DRC runs the kit's KLayout deck, which checks the spacing rules for wide lines (M1.e, M1.f, Mn.e, Mn.f and TM2.bR) as the separation between a metal and its own wide part; that passes two wide lines that face each other, whether apart or joined into one polygon. The `wide_spacing` bench of signoff/cell_array.toml (measure/wide_spacing.py) checks those rules on the drawn GDS with the metal's edges against the wide part's edges, with the rule values read from the kit's rule file, and the project's row allows no violation.
 
 ## Clocking
 

@@ -157,3 +157,7 @@ Two more changes were run on the same deck at ss and 85 C. A narrower replica sw
 ## Power record past the end of its run
 
 The CI run of commit faca4ac gave no active power: on the second clock path clk_out first rises at 4.20 ns at typical, 0.8 ns later than on the first, and the power measurement sized its record from its settle time rather than from the first slot it took, so the record's last slots fell after the 13 ns run. The record is now sized from the first slot taken, and the run ends at 14 ns (44.75 mW at typical in the CI run of commit edd719a).
+
+## TopMetal2 straps closer than the wide-line space
+
+The TopMetal2 straps over the cell rails were 9 um wide and 4 um apart along their whole 189 um run, under TM2.bR, which asks for 5 um beside a line wider than 5 um over a run of more than 50 um. Sign-off's DRC passed them, because the kit's deck checks the rule as the separation between TopMetal2 and its own wide part, and that passes two wide lines facing each other; the same construction serves M1.e, M1.f, Mn.e and Mn.f. The straps are now 8 um wide and 5 um apart, and the project's wide_spacing bench checks those five rules with the layer's edges against the wide part's edges, which finds the 7 gaps of the old drawing.
