@@ -163,7 +163,7 @@ Findings on the first build and the second design
 
 The design review's findings 21 to 34 came from a reading of the first build and of the plan's second
 design. They keep the review's own numbers, which overlap the project's rows above. Results name their
-run; "the CI run" is the whole run named in the README (commit edd719a).
+run; "the CI run" is the whole run named in the README (commit c1c1a8e).
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +188,7 @@ run; "the CI run" is the whole run named in the README (commit edd719a).
      - With the input clock stopped and ck0 high, pd left the analog at full power.
      - serious
      - analog_run = not pd, or clock_run and not the delayed pd; the delay (xschem/pd_delay.sch) acts on assertion only.
-     - stopped_clock_high and stopped_clock_low at every corner (the CI run): ck0 high 12.10, 16.11 and 19.03 uA at tt, slow and fast from 5 to 15 ns after pd, wakes of 8.23, 10.84 and 8.46 ns, shortest clk_out pulses of 481, 464 and 458 ps; ck0 low 8.93, 8.82 and 16.30 uA, wakes of 8.23, 10.34 and 8.21 ns, pulses of 481, 462 and 458 ps. All met.
+     - stopped_clock_high and stopped_clock_low at every corner (the CI run): ck0 high 12.10, 16.11 and 19.03 uA at tt, slow and fast from 5 to 15 ns after pd, wakes of 8.23, 10.84 and 8.46 ns, shortest clk_out pulses of 481, 464 and 458 ps; ck0 low 8.93, 8.82 and 16.30 uA, wakes of 8.23, 10.34 and 8.21 ns, pulses of 481, 461 and 458 ps. All met.
    * - 24
      - The pending row of phase_mismatch claimed a limit out of reach without the named cure tried.
      - serious
@@ -198,12 +198,12 @@ run; "the CI run" is the whole run named in the README (commit edd719a).
      - The array's 64 sources returned through 0.6 um Metal1 rails to one pin, 24 to 74 mV above it by the plan's resistor model.
      - serious
      - TopMetal1 and TopMetal2 straps with via stacks between the Metal4 buses, pins along both edges.
-     - source_network in ``signoff/cell_array.toml``: 0.079 mV worst difference between two sources (project row at most 0.5 mV); the array stays DRC-clean and LVS-matched.
+     - source_network in ``signoff/cell_array.toml``: 0.083 mV worst difference between two sources (project row at most 0.5 mV); the array stays DRC-clean and LVS-matched.
    * - 26
      - The tone finds less full scale at slow than the static bench, and at ss with bcs passives every slot falls outside the gain window.
      - serious
      - Not yet mended. A tone run at ss, 1.08 V and 85 C with lane 0's switch gates saved shows gates swinging 270 mV and taking about 300 ps to move 200 mV apart, so the output settles through the whole slot (doc/failures.md).
-     - tone at slow: 371.3 mV against the static 430.1 mV (the CI run); at ss, 1.08 V and 85 C 352.9 mV and 3 code errors (function_hot, the CI run); both open in ``signoff/pending`` with the crossed case.
+     - tone at slow: 371.8 mV against the static 430.1 mV (the CI run); at ss, 1.08 V and 85 C 352.9 mV and 3 code errors (function_hot, the CI run); both open in ``signoff/pending`` with the crossed case.
    * - 27
      - The phases bench biased the divider from its own ideal sources.
      - serious
@@ -213,7 +213,7 @@ run; "the CI run" is the whole run named in the README (commit edd719a).
      - The whole CI took 509 CPU-minutes.
      - serious
      - Budget 300 CPU-minutes, goal 240; cuts in doc/design.md, 'CI time'.
-     - not met: the CI run took 455 CPU-minutes (user and system time of the whole ``.ci/run``) and 65 minutes on 8 cores (the run of commit 404e117: 527 and 77); ``signoff/pending`` lists the budget as open.
+     - not met: the CI run took 446 CPU-minutes (user and system time of the whole ``.ci/run``) and 64 minutes on 8 cores (the runs of commits edd719a and 404e117: 455 and 527, 65 and 77); ``signoff/pending`` lists the budget as open.
    * - 29
      - vtail, grounded in power-down and recharged by 100 uA, could not feed seven tails within the start budget.
      - serious
@@ -233,12 +233,12 @@ run; "the CI run" is the whole run named in the README (commit edd719a).
      - 200 CPU-minutes was out of reach with the cuts listed.
      - serious
      - Budget 300 CPU-minutes, goal 240, and the 2-core consequence stated in the README.
-     - not met: the CI run took 455 CPU-minutes (user and system time of the whole ``.ci/run``) and 65 minutes on 8 cores (the run of commit 404e117: 527 and 77); ``signoff/pending`` lists the budget as open.
+     - not met: the CI run took 446 CPU-minutes (user and system time of the whole ``.ci/run``) and 64 minutes on 8 cores (the runs of commits edd719a and 404e117: 455 and 527, 65 and 77); ``signoff/pending`` lists the budget as open.
    * - 33
      - A Metal2 rail would short the gate lines, and one pin drains each rail one way.
      - serious
      - Straps on the thick top metals, via stacks between the buses, pins along both edges.
-     - source_network: 0.079 mV.
+     - source_network: 0.083 mV (the CI run).
    * - 34
      - At release the four clock outputs rose together and the output swung to -110 mV before any data.
      - serious
@@ -253,4 +253,4 @@ run; "the CI run" is the whole run named in the README (commit edd719a).
      - The TopMetal2 rail straps, 9 um wide, ran 4 um apart for 189 um, under TM2.bR's 5 um; sign-off's DRC, on the kit's deck, passed two wide lines facing each other.
      - minor
      - Straps 8 um wide and 5 um apart; the project's wide_spacing bench checks the wide-line spacing rules that the deck passes.
-     - wide_line_spacing in ``signoff/cell_array.toml``: no violation; the planted fault strap_spacing (the old straps) gives 7 and is caught.
+     - wide_line_spacing in ``signoff/cell_array.toml``: no violation; the planted fault strap_spacing (the old straps) gives 7 and is caught (the CI run).

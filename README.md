@@ -14,7 +14,7 @@ The design is described in [doc/design.md](doc/design.md), the plan's review in 
 
 ## Results
 
-The figures below come from the whole `.ci/run` of commit edd719a on a clean clone of this machine (the "CI run"), which ended green: the array's configuration signs off (SIGNOFF PASS), and the DAC's ends SIGNOFF OPEN with three rows failing, each listed in `signoff/pending`. Later commits change documents only. Every figure is from transistor-level simulation, with the cell array as its drawn layout's capacitance extraction (the "extracted array") and every other block as its schematic, except where the source says model, RTL, co-simulated logic or routed logic. Limits are the specification's, or the project's own where marked.
+The figures below come from the whole `.ci/run` of commit c1c1a8e on a clean clone of this machine (the "CI run"), which ended green: the array's configuration signs off (SIGNOFF PASS), and the DAC's ends SIGNOFF OPEN with three rows failing, each listed in `signoff/pending`. Later commits change documents only. Every figure is from transistor-level simulation, with the cell array as its drawn layout's capacitance extraction (the "extracted array") and every other block as its schematic, except where the source says model, RTL, co-simulated logic or routed logic. Limits are the specification's, or the project's own where marked.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -22,7 +22,7 @@ The figures below come from the whole `.ci/run` of commit edd719a on a clean clo
 | Code errors in the tone record | 0 | 0 | 0 | 0 | extracted array |
 | Tone at ss, 1.08 V and 85 C: code errors, SNDR, full scale | project: 0 code errors | | **3**, 26.78 dB, 352.9 mV | | extracted array; in signoff/pending |
 | Model SNDR minus transistor SNDR | within 1.5 dB | -0.21 dB | +0.22 dB | -0.14 dB | model against extracted array |
-| Tone full scale; DAC full scale from the static steps | project: 360 to 440 mV (static) | 394.3; 417.3 mV | 371.3; 430.1 mV | 386.1; 397.8 mV | extracted array |
+| Tone full scale; DAC full scale from the static steps | project: 360 to 440 mV (static) | 394.3; 417.3 mV | 371.8; 430.1 mV | 386.1; 397.8 mV | extracted array |
 | INL, DNL, worst sub-DAC, 20 mismatch samples | at most 0.25 LSB | 0.055, 0.028 LSB | | | extracted array |
 | Full-scale mismatch of the sub-DACs, 20 samples | at most 1 % | worst 0.46 % | | | extracted array |
 | Phase spacing error | at most 5 ps | 0.19 ps | 0.32 ps | 0.40 ps | schematic |
@@ -32,23 +32,24 @@ The figures below come from the whole `.ci/run` of commit edd719a on a clean clo
 | Divider and one clock buffer current, 3.5 to 7.5 ns after release | plan: at most 6 and 2.5 mA at fast | 5.73, 1.41 mA | 4.86, 1.02 mA | 5.82, 1.88 mA | schematic |
 | Wake after 200 ns of power-down | at most 30 ns (10 ns stretch) | 9.23 ns | 14.34 ns | 8.95 ns | extracted array |
 | Largest excursion from the balanced zero before the first data after that release | project: at most 12.5 mV | 4.74 mV | 4.43 mV | 4.54 mV | extracted array |
-| Power-down current: whole DAC (DAC, logic leakage) | at most 20 uA at fast | 2.28 (1.88, 0.40) uA | 1.50 (1.37, 0.12) uA | 16.2 (10.7, 5.5) uA | extracted array; logic as kit cells |
+| Power-down current: whole DAC (DAC, logic leakage) | at most 20 uA at fast | 2.28 (1.88, 0.40) uA | 1.49 (1.36, 0.12) uA | 16.2 (10.7, 5.5) uA | extracted array; logic as kit cells |
 | Active power, full-scale tone | at most 70 mW at tt | 44.75 mW | | | extracted array, logic as kit cells |
 | Wake after an unlimited sleep | project: at most 30 ns | 8.73 ns | 9.34 ns | 9.20 ns | extracted array |
 | First regular phase edge after that release | project: at most 1 ns | **1.11 ns** | **1.49 ns** | 0.81 ns | extracted array; in signoff/pending |
 | vtail within 5 mV of its final value after that release | (printed) | 9.24 ns | 4.74 ns | 11.99 ns | extracted array |
 | Power-down delay D, longest pd pulse ignored | project: 1 to 3 ns, at least 1 ns | 1.68, 1.55 ns | 2.19, 2.00 ns | 1.42, 1.35 ns | schematic |
 | Input clock stopped with ck0 high: supply current 5 to 15 ns after pd, wake after the restart, shortest clk_out pulse | project: at most 20 uA at fast, 30 ns, at least 400 ps | 12.10 uA, 8.23 ns, 481 ps | 16.11 uA, 10.84 ns, 464 ps | 19.03 uA, 8.46 ns, 458 ps | extracted array; clk_out pulse: logic co-simulated in Icarus (ideal output edges), clk_out unloaded |
-| The same with ck0 low | the same | 8.93 uA, 8.23 ns, 481 ps | 8.82 uA, 10.34 ns, 462 ps | 16.30 uA, 8.21 ns, 458 ps | the same |
-| Driver low level above the common source | project: 400, 465, 310 mV at most | 342.8 mV | 457.4 mV | 233.3 mV | extracted array |
+| The same with ck0 low | the same | 8.93 uA, 8.23 ns, 481 ps | 8.82 uA, 10.34 ns, 461 ps | 16.30 uA, 8.21 ns, 458 ps | the same |
+| Driver low level above the common source | project: 400, 465, 310 mV at most | 342.8 mV | 457.3 mV | 233.3 mV | extracted array |
 | Driver crossing as a fraction of the swing | project: at least 0.5 | 0.58 | 0.57 | 0.57 | extracted array |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL in Icarus |
 | Logic flow: violations, setup and hold slack | 0, at least 0 | 0, +0.061 ns, +0.050 ns | | | routed logic, slow and fast Liberty with 5 % derate |
-| Worst difference between two cells' sources in the drawn vss network | project: at most 0.5 mV | 0.079 mV | | | drawn layout as resistors (signoff/cell_array.toml) |
+| Worst difference between two cells' sources in the drawn vss network | project: at most 0.5 mV | 0.083 mV | | | drawn layout as resistors (signoff/cell_array.toml) |
+| Places where metal faces a wide line closer than the kit's wide-line space (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) | project: none | 0 | | | drawn layout (signoff/cell_array.toml) |
 
-Every planted fault was caught in the CI run: the cell-sizing slip by the full-scale match (4.0 % at every corner) on transistors and on the model, the clock-buffer slip by the phase spacing (8.4 to 17.8 ps across the corners), and the encoder slip by the logic bench. The crossed corners, run outside CI, are in doc/design.md ('Crossed corners'); regular phases there start 1.53 ns after release at ss and 85 C and 1.46 ns at ss with the passives at bcs.
+Every planted fault was caught in the CI run: the cell-sizing slip by the full-scale match (4.0 % at every corner) on transistors and on the model, the clock-buffer slip by the phase spacing (8.4 to 17.8 ps across the corners), and the encoder slip by the logic bench; in the array, the wiring slip by LVS and the TopMetal2 straps 4 um apart by the wide-line spacing row (7 places). The crossed corners, run outside CI, are in doc/design.md ('Crossed corners'); regular phases there start 1.53 ns after release at ss and 85 C and 1.46 ns at ss with the passives at bcs.
 
-The whole CI run took 455 CPU-minutes (user and system time of `.ci/run` under /usr/bin/time) and 65 minutes of wall time on this machine's 8 cores; the run of commit 404e117, with the same benches, took 527 CPU-minutes and 77 minutes. The budget is 300 CPU-minutes and the goal 240, so the CI is over both, and a 2-core machine would need about four hours, well past CI's 120 minutes. The budget is open in `signoff/pending`; doc/design.md ('CI time') gives the time of each bench.
+The whole CI run took 446 CPU-minutes (user and system time of `.ci/run` under /usr/bin/time) and 64 minutes of wall time on this machine's 8 cores; the runs of commits edd719a and 404e117, with the same simulation benches, took 455 and 527 CPU-minutes and 65 and 77 minutes. The budget is 300 CPU-minutes and the goal 240, so the CI is over both, and a 2-core machine would need about four hours, well past CI's 120 minutes. The budget is open in `signoff/pending`; doc/design.md ('CI time') gives the time of each bench.
 
 ## Use
 

@@ -63,11 +63,11 @@ Every clk_out pulse is a whole ck0 high phase, so the user's logic sees no runt 
 
 ## Electrical characteristics
 
-Supplies 1.08 to 1.32 V and 0 to 85 C: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with resistors and capacitors at wcs; fast is ff, 1.32 V, 85 C with them at bcs. The table below comes from the whole CI run of commit edd719a, on the second clock path (a DC-coupled divider). Its unmet project rows are open in the sign-off's pending list: the spread of the lanes' high times under mismatch, the clock start at typical and slow, and the main function at ss, 1.08 V and 85 C, where the tone finds 3 slots a little more than a quarter LSB off (the output there settles through the whole slot). The crossed corners of these ranges were run once outside CI; their figures are in the design notes (doc/design.md, 'Crossed corners'), and one of them, ss at 0 C with the passives at bcs, finds a tone full scale just outside the measurement's gain window. The table's phase rows (the quadrature spacing and the lanes' high times) hold for the input clock that the pin table gives.
+Supplies 1.08 to 1.32 V and 0 to 85 C: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with resistors and capacitors at wcs; fast is ff, 1.32 V, 85 C with them at bcs. The table below comes from the whole CI run of commit c1c1a8e, on the second clock path (a DC-coupled divider). Its unmet project rows are open in the sign-off's pending list: the spread of the lanes' high times under mismatch, the clock start at typical and slow, and the main function at ss, 1.08 V and 85 C, where the tone finds 3 slots a little more than a quarter LSB off (the output there settles through the whole slot). The crossed corners of these ranges were run once outside CI; their figures are in the design notes (doc/design.md, 'Crossed corners'), and one of them, ss at 0 C with the passives at bcs, finds a tone full scale just outside the measurement's gain window. The table's phase rows (the quadrature spacing and the lanes' high times) hold for the input clock that the pin table gives.
 
 <!-- The table between these markers is written by doc/datasheet_table.py from a signoff run's values. -->
 <!-- table start -->
-Figures from the whole CI run of commit edd719a. A mismatch row gives least / mean / greatest of its samples at typical. 'schematic, extracted array' means every block as its schematic with the cell array as its drawn layout's extraction.
+Figures from the whole CI run of commit c1c1a8e. A mismatch row gives least / mean / greatest of its samples at typical. 'schematic, extracted array' means every block as its schematic with the cell array as its drawn layout's extraction.
 
 | Parameter | Limit | tt | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Figures from the whole CI run of commit edd719a. A mismatch row gives least / me
 | stretch: SNDR at typical | at least 24 dB | 27.15 |  |  | met (stretch) | schematic, extracted array |
 | output slots of the tone record whose level is not the sum of its two overlapping samples, whole DAC on transistors | at most 0 | 0 |  |  | met | schematic, extracted array |
 | the main function at every corner | at most 0 | 0 | 0 | 0 | met | schematic, extracted array |
-| model SNDR minus transistor SNDR on the same tone, model parameters from block runs at the same corner | -1.5 to 1.5 dB | -0.2125 | 0.2192 | -0.1353 | met | model against schematic, extracted array |
+| model SNDR minus transistor SNDR on the same tone, model parameters from block runs at the same corner | -1.5 to 1.5 dB | -0.2125 | 0.2193 | -0.1356 | met | model against schematic, extracted array |
 | worst INL of the four sub-DACs, endpoint fit, transistors, mismatch at typical, untrimmed | at most 0.25 LSB | 0.01852 / 0.02729 / 0.0553 (20 samples) |  |  | met | schematic, extracted array |
 | worst DNL of the four sub-DACs, transistors, mismatch at typical, untrimmed | at most 0.25 LSB | 0.01515 / 0.01888 / 0.02785 (20 samples) |  |  | met | schematic, extracted array |
 | largest deviation of a sub-DAC full-scale current from the mean of the four, transistors | at most 1 % | 2.109e-08 | 0.0003578 | 3.03e-08 | met | schematic, extracted array |
@@ -92,7 +92,7 @@ Figures from the whole CI run of commit edd719a. A mismatch row gives least / me
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 0.0608 |  |  | met | routed logic |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.0497 |  |  | met | routed logic |
 | switch gate low level above the common source of a cell carrying its current, driver transparent | at most 400 mV | 342.8 |  |  | met | schematic, extracted array |
-| the same at slow | at most 465 mV |  | 457.4 |  | met | schematic, extracted array |
+| the same at slow | at most 465 mV |  | 457.3 |  | met | schematic, extracted array |
 | the same at fast | at most 310 mV |  |  | 233.3 | met | schematic, extracted array |
 | lowest gp/gn crossing on a clock edge as a fraction of the gate swing above the low level | at least 0.5 | 0.5822 | 0.5659 | 0.5741 | met | schematic, extracted array |
 | transparent and power-down states whose gate levels disagree with the driver's truth table | at most 0 | 0 | 0 | 0 | met | schematic, extracted array |
@@ -100,19 +100,19 @@ Figures from the whole CI run of commit edd719a. A mismatch row gives least / me
 | the main function at ss, 1.08 V and 85 C | at most 0 |  | 3 |  | unmet | schematic, extracted array |
 | time from power-down release after an unlimited sleep to the first phase edge from which the four phases run in turn, a slot apart | at most 1 ns | 1.115 | 1.487 | 0.8141 | unmet | schematic, extracted array |
 | time from power-down release until the output stays within half an LSB of its final value, from the power-down operating point (an unlimited sleep) | at most 30 ns | 8.732 | 9.344 | 9.202 | met | schematic, extracted array |
-| shortest high or low pulse of clk_out across power-down entry and release, at least 80 % of the 500 ps half period | at least 400 ps | 481.1 | 464.3 | 458.1 | met | logic co-simulated in Icarus (ideal output edges), clk_out unloaded |
+| shortest high or low pulse of clk_out across power-down entry and release, at least 80 % of the 500 ps half period | at least 400 ps | 481.1 | 461.5 | 458.1 | met | logic co-simulated in Icarus (ideal output edges), clk_out unloaded |
 | greatest minus least of the four lanes' high times at the sub-DAC clock inputs, schematic | at most 5 ps | 0.4313 | 0.2263 | 0.2145 | met | schematic |
 | the same in the mismatch run at typical | at most 5 ps | 1.046 / 5.676 / 14.54 (20 samples) |  |  | unmet | schematic |
-| largest excursion of the output from the balanced zero in the 5 ns after release from 200 ns of power-down, before any data can arrive (half an LSB) | at most 12.5 mV | 4.741 | 4.432 | 4.544 | met | schematic, extracted array |
+| largest excursion of the output from the balanced zero in the 5 ns after release from 200 ns of power-down, before any data can arrive (half an LSB) | at most 12.5 mV | 4.742 | 4.433 | 4.545 | met | schematic, extracted array |
 | delay from pd rising to the delayed power-down, longer than a ck0 high phase and the clock gate's closing, short of a stopped clock's wasted power | 1 to 3 ns | 1.68 | 2.187 | 1.421 | met | schematic, extracted array |
 | longest pd pulse that leaves the delayed power-down low; every shorter pulse must do so too | at least 1 ns | 1.55 | 2 | 1.35 | met | schematic, extracted array |
 | mean supply current (vdda, vddd and the load's return) 5 to 15 ns after pd, the input clock stopped with ck0 high; logic leakage not included | at most 20 uA |  |  | 19.03 | met | schematic, extracted array |
 | the same with ck0 low | at most 20 uA |  |  | 16.3 | met | schematic, extracted array |
 | time from pd's release, the clock restarted 0.75 ns before it, until the output stays within half an LSB of the run's final level, after a power-down with the clock stopped and ck0 high | at most 30 ns | 8.233 | 10.84 | 8.456 | met | schematic, extracted array |
 | the same with ck0 low | at most 30 ns | 8.233 | 10.34 | 8.205 | met | schematic, extracted array |
-| shortest high or low pulse of clk_out in a run with a 1 ns pd pulse while the clock runs and a power-down with the clock stopped | at least 400 ps | 481.1 | 462.3 | 458.2 | met | logic co-simulated in Icarus (ideal output edges), clk_out unloaded |
-| shortest high or low pulse of clk_out in a run whose clock stops with ck0 high before a power-down | at least 400 ps | 481.1 | 464 | 458.2 | met | logic co-simulated in Icarus (ideal output edges), clk_out unloaded |
-| largest deviation of a sub-DAC full scale from the mean of the four in the model, its cell currents from the extracted array at the corner | at most 1 % | 0.0144 | 0.02467 | 0.00523 | met | model |
+| shortest high or low pulse of clk_out in a run with a 1 ns pd pulse while the clock runs and a power-down with the clock stopped | at least 400 ps | 481.1 | 460.7 | 458.2 | met | logic co-simulated in Icarus (ideal output edges), clk_out unloaded |
+| shortest high or low pulse of clk_out in a run whose clock stops with ck0 high before a power-down | at least 400 ps | 481.1 | 463.5 | 458.2 | met | logic co-simulated in Icarus (ideal output edges), clk_out unloaded |
+| largest deviation of a sub-DAC full scale from the mean of the four in the model, its cell currents from the extracted array at the corner | at most 1 % | 0.01438 | 0.02468 | 0.005243 | met | model |
 | the model's DAC full scale from its sub-DAC steps, within 10 % of the specified 400 mV | 360 to 440 mV | 411.4 | 416.1 | 392 | met | model |
 <!-- table end -->
 
