@@ -34,7 +34,7 @@ RULES = {
     "Metal5": ["Mn_e", "Mn_f"],
     "TopMetal2": ["TM2_bR"],
 }
-# TM2.bR leaves out inductors, which this check does not
+# TM2.bR leaves out inductors; a layout that has one is refused rather than judged
 INDUCTOR = (27, 0)
 
 
