@@ -71,19 +71,27 @@ class Geometry:
         self.reference = np.asarray(reference, dtype=float).reshape(-1, 2)
 
 
-def read_gds(path):
+def read_top(path):
+    """The layout, its one top cell and its layer indexes by (layer, datatype)."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
     layout = db.Layout()
-    layout.read(str(path))
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise MeasurementError(f"{path}: {error}") from None
     tops = list(layout.top_cells())
     if len(tops) != 1:
         raise MeasurementError(f"{path} has {len(tops)} top cells")
-    top = tops[0]
-    top.flatten(True)
     found = {(info.layer, info.datatype): index for index, info in
              ((index, layout.get_info(index)) for index in layout.layer_indexes())}
+    return layout, tops[0], found
+
+
+def read_gds(path):
+    layout, top, found = read_top(path)
+    top.flatten(True)
     for name in REQUIRED:
         index = found.get(GDS_LAYERS[name])
         if index is None or top.shapes(index).is_empty():
@@ -389,11 +397,17 @@ def netlist_cells(path):
     return len(cells)
 
 
+def check_extracted(gds, cells, netlist):
+    extracted = netlist_cells(netlist)
+    if extracted != cells:
+        raise MeasurementError(f"{gds} holds {cells} current cells and {netlist} {extracted}: "
+                               "the layout read is not the one extracted")
+
+
 def measure(folder, gds="build/layout/cell_array.gds", netlist=None):
     geometry, pin_layers = read_gds(gds)
-    if netlist is not None and netlist_cells(netlist) != len(geometry.cells):
-        raise MeasurementError(f"{gds} holds {len(geometry.cells)} current cells and {netlist} "
-                               f"{netlist_cells(netlist)}: the layout read is not the one extracted")
+    if netlist is not None:
+        check_extracted(gds, len(geometry.cells), netlist)
     cells, reference = lifts(geometry, pin_layers, folder)
     if len(cells) < 2:
         raise MeasurementError(f"{gds} has {len(cells)} current cell")

@@ -13,18 +13,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .source_network import netlist_cells, read_gds as read_network
+from .source_network import GDS_LAYERS, check_extracted, read_gds as read_network, read_top
 from .table import MeasurementError, run_command
 
 RULE_FILE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
-GDS_LAYERS = {
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Metal3": (30, 0),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal2": (134, 0),
-}
 # the rule file's key for each rule, which also names its width (_w) and parallel run (_cr)
 RULES = {
     "Metal1": ["M1_e", "M1_f"],
@@ -61,20 +53,7 @@ def rule_values(path=None):
 
 
 def read_layers(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise MeasurementError(f"{path} has {len(tops)} top cells")
-    top = tops[0]
-    found = {(layout.get_info(index).layer, layout.get_info(index).datatype): index
-             for index in layout.layer_indexes()}
+    layout, top, found = read_top(path)
 
     def region(pair):
         index = found.get(pair)
@@ -82,7 +61,7 @@ def read_layers(path):
 
     if not region(INDUCTOR).is_empty():
         raise MeasurementError(f"{path} holds an inductor, which TM2.bR leaves out and this check does not")
-    layers = {name: region(pair) for name, pair in GDS_LAYERS.items()}
+    layers = {name: region(GDS_LAYERS[name]) for name in RULES}
     if layers["Metal1"].is_empty():
         raise MeasurementError(f"{path} has no Metal1")
     return layers, layout.dbu
@@ -102,10 +81,7 @@ def measure(folder, gds="build/layout/cell_array.gds", netlist=None, rule_file=N
     values = rule_values(rule_file)
     layers, dbu = read_layers(gds)
     if netlist is not None:
-        cells = len(read_network(gds)[0].cells)
-        if netlist_cells(netlist) != cells:
-            raise MeasurementError(f"{gds} holds {cells} current cells and {netlist} {netlist_cells(netlist)}: "
-                                   "the layout read is not the one extracted")
+        check_extracted(gds, len(read_network(gds)[0].cells), netlist)
     figures = {}
     lines = []
     for layer, keys in RULES.items():
